@@ -1,0 +1,275 @@
+"""Production trim of the LO-to-IF feedthrough.
+
+The search works in signed magnitude from -15 to +15 and maps to the
+TRIM4..TRIM0 pins only through to_pins(), so that neighbouring codes never
+cross the sign boundary. The same search runs on silicon and inside the
+isolation testbench.
+"""
+
+import argparse
+import dataclasses
+import math
+import numbers
+import pathlib
+import sys
+
+import numpy as np
+
+FULL_SCALE = 15
+SIGN_PIN = 16
+MIN_POINTS_PER_PERIOD = 64
+
+# a record coarser than this cannot be interpolated to a useful phasor
+MIN_SAMPLES_PER_PERIOD = 8
+
+
+@dataclasses.dataclass
+class TrimResult:
+    code: int
+    pins: int
+    predicted: float
+    measured: list
+
+    @property
+    def value(self):
+        return dict(self.measured)[self.code]
+
+
+def _integer(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ValueError(f"{name} must be an integer, got {value!r}")
+    return int(value)
+
+
+# pin mapping
+
+def to_pins(signed_code):
+    code = _integer(signed_code, "signed code")
+    if not -FULL_SCALE <= code <= FULL_SCALE:
+        raise ValueError(f"signed code {code} is out of range -{FULL_SCALE}..+{FULL_SCALE}")
+    if code > 0:
+        return SIGN_PIN + code
+    return -code
+
+
+def from_pins(pin_code):
+    """Signed code of a TRIM4..TRIM0 word. Pin codes 0 and 16 both give 0."""
+    pins = _integer(pin_code, "pin code")
+    if not 0 <= pins < 2 * SIGN_PIN:
+        raise ValueError(f"pin code {pins} is out of range 0..{2 * SIGN_PIN - 1}")
+    if pins >= SIGN_PIN:
+        return pins - SIGN_PIN
+    return -pins
+
+
+# phasors
+
+def phasor(time, values, frequency, periods):
+    """Peak phasor at frequency over the last whole periods of a record.
+
+    A record A*cos(2*pi*f*t + phi) gives A*exp(1j*phi), with the phase
+    referred to t = 0.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape:
+        raise ValueError(
+            f"time and values must be 1-D and of equal length, got {time.shape} and {values.shape}")
+    if time.size < 2:
+        raise ValueError(f"record has {time.size} point(s), at least 2 are needed")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("record holds NaN or infinite values")
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0)) + 1
+        raise ValueError(f"record time is not increasing at point {index} (t = {time[index]:.9g} s)")
+    frequency = float(frequency)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"frequency must be positive, got {frequency!r}")
+    periods = _integer(periods, "periods")
+    if periods < 1:
+        raise ValueError(f"periods must be at least 1, got {periods}")
+
+    # window
+    period = 1.0 / frequency
+    window = periods * period
+    span = time[-1] - time[0]
+    # allow for the rounding of the printed time stamps
+    if span < window - 1e-6 * period:
+        raise ValueError(
+            f"record spans {span / period:.3f} periods, shorter than the {periods} requested")
+    start = max(time[-1] - window, time[0])
+    samples = np.count_nonzero(time >= start)
+    if samples < MIN_SAMPLES_PER_PERIOD * periods:
+        raise ValueError(
+            f"record has {samples} points in the last {periods} periods, "
+            f"at least {MIN_SAMPLES_PER_PERIOD} per period are needed")
+
+    # uniform resampling and single-bin dft
+    points_per_period = max(MIN_POINTS_PER_PERIOD, 2 * math.ceil(samples / periods))
+    count = points_per_period * periods
+    grid = time[-1] - window + np.arange(count) * (window / count)
+    resampled = np.interp(grid, time, values)
+    return complex(2.0 / count * np.sum(resampled * np.exp(-2j * np.pi * frequency * grid)))
+
+
+def feedthrough(time, if_diff, lo_diff, frequency, periods):
+    lo = phasor(time, lo_diff, frequency, periods)
+    if lo == 0:
+        raise ValueError("LO phasor is zero, the feedthrough ratio is undefined")
+    return phasor(time, if_diff, frequency, periods) / lo
+
+
+def iso_db(value):
+    magnitude = abs(value)
+    if magnitude == 0:
+        return -math.inf
+    return 20.0 * math.log10(magnitude)
+
+
+# records
+
+def _numbers(tokens):
+    try:
+        return [float(token) for token in tokens]
+    except ValueError:
+        return None
+
+
+def read_record(path):
+    """Read a wrdata record and return (time, [value columns]).
+
+    The usual wrdata layout repeats the time column before every vector
+    (time v1 time v2 ...), and only the value columns are returned. A record
+    written with a single scale (time v1 v2 ...) is read as well. A first
+    line that is not numeric is taken as the vector names and skipped.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"record {path} not found")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise ValueError(f"record {path} is not a text file") from error
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, tokens) for number, tokens in lines if tokens]
+    if not lines:
+        raise ValueError(f"record {path} is empty")
+    if _numbers(lines[0][1]) is None:
+        lines = lines[1:]
+    if not lines:
+        raise ValueError(f"record {path} holds a header but no data rows")
+
+    # rows
+    width = len(lines[0][1])
+    if width < 2:
+        raise ValueError(f"record {path} has a single column, time and at least one value are needed")
+    rows = []
+    for number, tokens in lines:
+        if len(tokens) != width:
+            raise ValueError(
+                f"record {path} line {number} has {len(tokens)} columns, expected {width} (ragged rows)")
+        row = _numbers(tokens)
+        if row is None:
+            bad = next(token for token in tokens if _numbers([token]) is None)
+            raise ValueError(f"record {path} line {number}: cannot read {bad!r} as a number")
+        if not all(math.isfinite(item) for item in row):
+            raise ValueError(f"record {path} line {number} holds a value that is not a finite number")
+        rows.append(row)
+
+    # layout
+    columns = np.array(rows).T
+    time = columns[0]
+    repeated = width % 2 == 0 and all(
+        np.array_equal(columns[index], time) for index in range(2, width, 2))
+    if repeated:
+        return time, [columns[index] for index in range(1, width, 2)]
+    return time, [columns[index] for index in range(1, width)]
+
+
+# search
+
+def _side_null(zero, end, full_scale):
+    slope = (end - zero) / full_scale
+    power = abs(slope) ** 2
+    magnitude = 0.0 if power == 0 else -(slope.conjugate() * zero).real / power
+    magnitude = min(max(magnitude, 0.0), float(full_scale))
+    return magnitude, abs(zero + slope * magnitude)
+
+
+def _round(value):
+    # round half away from zero so that both signs behave alike
+    return int(math.copysign(math.floor(abs(value) + 0.5), value))
+
+
+def search(measure, full_scale=FULL_SCALE):
+    """Trim search. measure(signed_code) returns the complex feedthrough."""
+    full_scale = _integer(full_scale, "full scale")
+    if not 1 <= full_scale <= FULL_SCALE:
+        raise ValueError(f"full scale {full_scale} is out of range 1..{FULL_SCALE}")
+    measured = []
+    values = {}
+
+    def take(code):
+        if code not in values:
+            value = complex(measure(code))
+            if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+                raise ValueError(f"measurement at code {code} is not finite: {value}")
+            values[code] = value
+            measured.append((code, value))
+        return values[code]
+
+    # zero and both full scales
+    zero = take(0)
+    plus = take(full_scale)
+    minus = take(-full_scale)
+
+    # linear null on each side
+    plus_magnitude, plus_residue = _side_null(zero, plus, full_scale)
+    minus_magnitude, minus_residue = _side_null(zero, minus, full_scale)
+    if minus_residue < plus_residue:
+        predicted = -minus_magnitude
+    else:
+        predicted = plus_magnitude
+    centre = _round(predicted)
+
+    # neighbour check
+    candidates = []
+    for code in (centre, centre - 1, centre + 1):
+        if -full_scale <= code <= full_scale and code not in candidates:
+            candidates.append(code)
+    for code in candidates:
+        take(code)
+    best = min(candidates, key=lambda code: abs(values[code]))
+
+    return TrimResult(code=best, pins=to_pins(best), predicted=predicted, measured=measured)
+
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m fatmixer.trim",
+        description="LO-to-IF isolation of a wrdata record with columns time, if_diff, time, lo_diff.")
+    parser.add_argument("record")
+    parser.add_argument("--frequency", type=float, default=2.41e9, help="LO frequency in Hz")
+    parser.add_argument("--periods", type=int, required=True, help="whole LO periods at the end of the record")
+    arguments = parser.parse_args(argv)
+
+    try:
+        time, columns = read_record(arguments.record)
+        if len(columns) != 2:
+            raise ValueError(
+                f"record {arguments.record} holds {len(columns)} value column(s), expected if_diff and lo_diff")
+        value = feedthrough(time, columns[0], columns[1], arguments.frequency, arguments.periods)
+    except (OSError, ValueError) as error:
+        print(f"trim: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"iso_db = {iso_db(value):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
