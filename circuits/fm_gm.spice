@@ -15,7 +15,7 @@ XR1 VRF G1 VSS sky130_fd_pr__res_high_po w=0.69 l=20
 * second gate sees the rf source impedance, so the 2 f_LO ripple from both Cgd is equal on both gates
 XC2 TERM G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XR2 VRF G2 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-XR3 TERM VSS sky130_fd_pr__res_generic_po w=2 l=2
+XR3 TERM VSS sky130_fd_pr__res_generic_po w=2 l=2.075
 
 * power-down clamps
 XM4 TAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
