@@ -4,6 +4,8 @@
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
+.options method=gear
+
 xdut rf lop lon ibias pd trim4 trim3 trim2 trim1 trim0 ifp ifn vdd 0 fatmixer
 
 * supply and bias

@@ -15,7 +15,7 @@ from fatmixer.spice import Session, SpiceError
 
 F_LO = 2.41e9
 PERIODS = 24
-T_STOP = 30e-9
+T_STOP = 40e-9
 T_START = T_STOP - (PERIODS + 1) / F_LO
 TRIM_POINT = (1.8, 27.0)
 EXTREMES = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
@@ -24,7 +24,8 @@ BENCH = """
 .param code=0
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
-.options reltol=1e-4
+* gear, because trapezoidal ringing moved this 1e-4 residue by about 1 dB from window to window
+.options reltol=1e-4 method=gear
 
 xdut rf lop lon ibias pd trim4 trim3 trim2 trim1 trim0 ifp ifn vdd 0 fatmixer
 
@@ -100,6 +101,7 @@ class Bench:
 
 
 def main():
+    search_only = "--search-only" in sys.argv[1:]
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
     bench = Bench(folder)
@@ -112,6 +114,12 @@ def main():
     measured = dict(result.measured)
     zero = measured[0]
     trimmed = measured[result.code]
+    if search_only:
+        bench.session.close()
+        print(f"trim_code = {result.code}")
+        print(f"iso_zero_db = {trim.iso_db(zero):.3f}")
+        print(f"iso_trim_db = {trim.iso_db(trimmed):.3f}")
+        return
 
     # code held at the corner and at the four extremes
     held = [trimmed]

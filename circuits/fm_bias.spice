@@ -8,9 +8,10 @@ XM2 REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 * IBIAS tied to VDD in power-down, so a supply-fed source sees no voltage
 XM3 IBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* separate filters for the tail and the follower sinks, to keep lo and if off the shared line
-XR1 REF VBT VSS sky130_fd_pr__res_high_po w=0.69 l=40
-XR2 REF VBF VSS sky130_fd_pr__res_high_po w=0.69 l=40
+* separate 2 kohm filters for the tail and the follower sinks, to keep lo and if off the shared line;
+* larger values left the tail current settling for tens of ns after the lo starts
+XR1 REF VBT VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
+XR2 REF VBF VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
 XC1 VBT VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * pmos mirror for the replica stacks, 20 uA a leg

@@ -8,13 +8,13 @@ XM2 D2 G2 TAIL VSS sky130_fd_pr__nfet_01v8 w=48 l=0.4 nf=8 ad=6.96 as=8.7 pd=50.
 * tail, 50x the reference diode, finger for finger; low Vdsat for 0.25 V of headroom
 XM3 TAIL VBT VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=50 ad=29 as=30.16 pd=214.5 ps=223.08
 
-* rf coupling and gate bias
+* rf coupling and 2 kohm gate bias, 4 ns with the coupling capacitor
 XC1 RF G1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XR1 VRF G1 VSS sky130_fd_pr__res_high_po w=0.69 l=20
+XR1 VRF G1 VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
 
 * second gate sees the rf source impedance, so the 2 f_LO ripple from both Cgd is equal on both gates
 XC2 TERM G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XR2 VRF G2 VSS sky130_fd_pr__res_high_po w=0.69 l=20
+XR2 VRF G2 VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
 XR3 TERM VSS sky130_fd_pr__res_generic_po w=2 l=2.075
 
 * power-down clamps

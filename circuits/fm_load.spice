@@ -1,8 +1,8 @@
 * fm_load: if loads and power-down header
 .subckt fm_load IFIP IFIN PD VDD VSS
 
-* header, under 60 mV at 1 mA
-XM1 TOP PD VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+* header, about 30 mV at 1 mA; hvt because a standard pfet this wide leaks 4.7 uA at ff and 85 C
+XM1 TOP PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
 
 * loads, 1.2 kohm
 XR1 TOP IFIP VSS sky130_fd_pr__res_high_po w=1.41 l=4

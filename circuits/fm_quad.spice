@@ -7,7 +7,7 @@ XM2 IFIN GN D1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=2.32 pd=2
 XM3 IFIP GN D2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=2.32 pd=25.74 ps=17.16
 XM4 IFIN GP D2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=2.32 pd=25.74 ps=17.16
 
-* lo coupling, 0.5 pF against about 50 fF of gate
+* lo coupling, 0.5 pF against about 50 fF of gate, biased through 4 kohm
 XC1 LOP CP sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XC2 LON CN sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
@@ -15,8 +15,8 @@ XC2 LON CN sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * about the same 21 degrees as the trim injection
 XR3 CP GP sky130_fd_pr__res_generic_po w=1 l=12.7
 XR4 CN GN sky130_fd_pr__res_generic_po w=1 l=12.7
-XR1 VLO GP VSS sky130_fd_pr__res_high_po w=0.69 l=40
-XR2 VLO GN VSS sky130_fd_pr__res_high_po w=0.69 l=40
+XR1 VLO GP VSS sky130_fd_pr__res_high_po w=0.69 l=7.36
+XR2 VLO GN VSS sky130_fd_pr__res_high_po w=0.69 l=7.36
 
 * wire estimates
 CW1 GP VSS 6f

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was designed. Each finding below was
+shown by a case worked by hand from the plan and the kit's model files, not by simulation. The plan was
+corrected for each, and the last column names the testbench or run that now covers it. Findings R1 to
+R12 come from the first review. Finding S1 comes from a second reading of the plan and the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With only VBT and VRF clamped in power-down, the tail node and both quad source nodes connect to
+       nothing but off transistors. Started from VSS and from VDD they stay more than 1 V apart after
+       2 us.
+     - serious
+     - PD nfets pull the tail node and both pair drains to VSS, and every bias and replica node is
+       clamped or returned to VSS through its resistor.
+     - powerdown bench, both starts, LO applied and absent (pd_float)
+   * - R2
+     - A clamp on the reference diode passes the 20 uA of a supply-fed IBIAS source straight to VSS, so
+       the power-down current reads 20 uA.
+     - serious
+     - A series nfet opens the reference diode in power-down and a pfet ties IBIAS to VDD, so the source
+       sees no voltage. The testbench feeds IBIAS from VDD through a pfet mirror.
+     - powerdown bench at ff, 85 C, 1.98 V (pd_current)
+   * - R3
+     - The unreachable residue, the numerical floor and the LSB remainder add up to about -88 dB, so
+       the trimmed median cannot gain 12 dB over a zero-code median near -77 dB in most seeds.
+     - serious
+     - Everything that trim cannot reach is held under -100 dB at typical, shown by the mismatch-free
+       circuit. The design aims at a 16 dB median gain.
+     - own row iso_floor; trim_gain
+   * - R4
+     - The T network's lag grows with the bypass switches' resistance and the string's node
+       capacitance, so a large sample keeps about one sigma in quadrature after trim.
+     - serious
+     - The injection's lag is matched to the residue's lag within 5 degrees over magnitudes 1 to 8 and
+       10 degrees at full scale, counting the switches and the node capacitance.
+     - trimpath bench beside the residue phases of the isolation run at typical; iso
+   * - R5
+     - From 27 C to -40 C the pair's gm rises by a quarter at fixed current, so about 31 % of the
+       residue returns with the code held, and a sample beyond 2.5 sigma fails at ss.
+     - serious
+     - The pair is 1.6 times larger in W and L at the same W/L and current. The held code is checked
+       at the four supply and temperature extremes of every corner.
+     - isolation bench, every held value printed as iso_db (iso)
+   * - R6
+     - The 2 f_LO ripple on the quad source nodes returns through both pair Cgd. The RF gate sees
+       50 ohm while a bypassed second gate sees far less, which leaves a quadrature term near -83 dB.
+     - serious
+     - The second gate is coupled through an identical capacitor into an on-chip 50 ohm
+       res_generic_po, so both gates see the same impedance, and the RF pin is terminated by its 50 ohm
+       source in every isolation run.
+     - own row iso_floor
+   * - R7
+     - Lone diode replicas for VRF and VLO put the tail node near 0.05 V, so the tail mirror is in
+       triode and the pair leaves saturation at every LO crossing.
+     - serious
+     - VRF is made by a diode-connected pair replica over the tail headroom, and VLO by a
+       diode-connected switch replica over the quad source level.
+     - convert bench, with tail, pair and quad voltages printed beside cg_db
+   * - R8
+     - At ff, 1.98 V, 85 C with low resistance, gm/ID, R_L, follower body effect and the quad source
+       capacitance leave about 6.6 dB against a 6 dB limit before wiring.
+     - serious
+     - The followers are lvt devices with the body tied to the source in deep n-well, and each quad
+       source node is kept under 50 fF.
+     - convert bench at ff (cg, function)
+   * - R9
+     - Fifteen steps cannot give a full scale of 4 sigma and an LSB of a quarter sigma at once, and the
+       injection moves with the passive corners while the residue does not.
+     - minor
+     - Full scale is 4 sigma at typical with an LSB of a fifteenth of it. Full scale stays above 3 sigma
+       at ff and the LSB under 0.5 sigma at ss.
+     - trimpath bench at ss and ff, recorded when corners are closed
+   * - R10
+     - Neighbours taken in raw 5-bit order cross the sign boundary.
+     - minor
+     - The search works in signed magnitude from -15 to +15 and maps to TRIM only at the pins.
+     - tests of the trim procedure with residues needing +1, -1, 0 and both ends
+   * - R11
+     - Seven ngspice starts a sample and 2 us power-down runs with the LO make CI take 25 to 38 minutes.
+     - minor
+     - One ngspice session a sample with alterparam and reset, and 300 ns power-down runs. The CPU time
+       of each testbench's first run is recorded.
+     - CPU times in the README
+   * - R12
+     - A capacitance-only extraction does not show the resistance of a small res_generic_po segment
+       and its contacts.
+     - minor
+     - Each segment's resistance, contacts included, is checked by hand when the core is drawn.
+     - hand check recorded with the layout
+   * - S1
+     - trim_hit counts samples that each gain 12 dB, which is the median of the gains, not the gain of
+       the median. Three samples going from -76 to -90 dB, five from -82 to -90 dB and three from -88 to
+       -101 dB give a hit rate of 0.55 while the median improves by only 8 dB.
+     - serious
+     - trim_hit is kept, and an own row compares the median isolation at code zero with the median
+       after trim over the same 11 samples at typical, 1.8 V and 27 C.
+     - own row trim_median (trimstats bench)
