@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Turn the gate-level netlist of fm_ctrl into circuits/fm_ctrl.spice.
-
-Input:  build/ctrl/fm_ctrl.v, written by scripts/synth_ctrl.tcl from
-        rtl/fm_ctrl.sv (flat, sky130_fd_sc_hd cells only), and the kit's
-        sky130_fd_sc_hd.spice, read only for each cell's port order.
-Output: one .subckt fm_ctrl with one X line per cell. Each cell's VPWR and
-        VPB go to VDD, VGND and VNB to VSS. The kit's cell library is not
-        copied into the output; the deck that uses fm_ctrl includes it.
-
-Any missing or garbled input, an unknown cell, an unconnected cell input, a
-net with no driver or two drivers, or a port list other than fm_ctrl's makes
-the script stop with a message on stderr and exit status 1, leaving any
-existing output file untouched.
-"""
+"""Turn the gate-level netlist of fm_ctrl into circuits/fm_ctrl.spice."""
 
 import argparse
 import os
@@ -24,11 +11,11 @@ REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 
 TOP = "fm_ctrl"
 
-# Pins of the subcircuit, in order, and the RTL port bits behind them.
+# subcircuit pins in order
 SUBCKT_PINS = ["VDD", "VSS", "PD", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
                "PDB", "PDX", "GC3", "GC2", "GC1", "GC0", "GS3", "GS2", "GS1", "GS0"]
 
-# RTL port: (direction, width). Width 1 means a scalar.
+# rtl ports as (direction, width)
 RTL_PORTS = {
     "pd": ("input", 1),
     "trim": ("input", 5),
@@ -40,7 +27,7 @@ RTL_PORTS = {
 
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
-# Output pin names of sky130_fd_sc_hd cells; every other signal pin is an input.
+# cell output pins
 CELL_OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM", "GCLK", "Z"}
 
 
@@ -55,8 +42,6 @@ def rel(path):
         return path
     return path if r.startswith("..") else r
 
-
-# ---------------------------------------------------------------- kit SPICE
 
 def read_kit_ports(path):
     """Return {cell name: [port, ...]} from the .subckt lines of a SPICE file."""
@@ -88,8 +73,6 @@ def read_kit_ports(path):
         raise GenError(f"no .subckt found in kit SPICE library {path}")
     return ports
 
-
-# ---------------------------------------------------------- Verilog netlist
 
 _TOKEN = re.compile(r"""
     (?P<ws>\s+)
@@ -155,7 +138,6 @@ class Parser:
         return v
 
     def parse_range(self):
-        """'[' msb ':' lsb ']' -> (msb, lsb)."""
         self.take("[")
         msb = int(self.take(kind="num"))
         self.take(":")
@@ -164,7 +146,7 @@ class Parser:
         return msb, lsb
 
     def parse_expr(self):
-        """A net bit: name or name[index]. Returns (name, index or None)."""
+        """Return (name, index or None) for a net bit."""
         kind = self.peek_kind()
         if kind == "const" or kind == "num":
             raise GenError(f"{self.where()}: constant '{self.peek()}' on a cell pin; "
@@ -290,8 +272,6 @@ def read_netlist(path):
     return modules[0]
 
 
-# ------------------------------------------------------------- conversion
-
 def port_node(name, idx):
     return name.upper() + ("" if idx is None else str(idx))
 
@@ -349,7 +329,7 @@ def convert(mod, kit, netlist_path):
     check_ports(mod, netlist_path)
     node = node_namer(mod, netlist_path)
 
-    # assign statements only join nets; two ports may not be joined.
+    # assigns as net aliases
     alias = {}
 
     def find(n):
@@ -411,8 +391,7 @@ def convert(mod, kit, netlist_path):
                 loads.setdefault(n, []).append(f"{inst}.{pin}")
         xlines.append(f"{xname} {' '.join(conn)} {ctype}")
 
-    # Connectivity: inputs are driven from outside only, outputs and internal
-    # nets by exactly one cell output, and every internal net has a load.
+    # connectivity checks
     for n in SUBCKT_PINS[2:]:
         is_input = n == "PD" or n.startswith("TRIM")
         d = drivers.get(n, [])
@@ -478,6 +457,8 @@ def main(argv=None):
         text = render(xlines, args)
         outdir = os.path.dirname(os.path.abspath(args.output))
         os.makedirs(outdir, exist_ok=True)
+        # write to a temporary file and rename it, to avoid leaving a partial
+        # deck behind if the run is interrupted.
         fd, tmp = tempfile.mkstemp(dir=outdir, prefix=".fm_ctrl.", suffix=".tmp")
         with os.fdopen(fd, "w") as fh:
             fh.write(text)

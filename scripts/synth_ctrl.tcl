@@ -1,23 +1,3 @@
-# Synthesis of fm_ctrl (rtl/fm_ctrl.sv) to sky130_fd_sc_hd cells.
-#
-# Run from anywhere:  TMPDIR=/tmp yosys -c scripts/synth_ctrl.tcl
-# (abc hangs when TMPDIR is a long path, hence TMPDIR=/tmp.)
-#
-# Writes build/ctrl/fm_ctrl.v, a flat gate-level netlist that
-# scripts/ctrl_to_spice.py turns into circuits/fm_ctrl.spice.
-#
-# Cell choice:
-#   * only cells that have a subcircuit in the kit's SPICE library
-#     (sky130_fd_sc_hd.spice) are offered to abc;
-#   * only drive-2 combinational cells are offered, so every bank gate output
-#     (about 100 fF each) has at least _2 drive;
-#   * the pdb driver is then resized to inv_4 and pdx gets a buf_4 from pd,
-#     since each drives about 200 fF of analog gates;
-#   * constants, if any ever appear, go to conb_1 (in the SPICE library, so
-#     its outputs are driven there too).
-# The script stops with an error if the mapped netlist is not what these
-# rules expect.
-
 yosys -import
 
 proc fail {msg} {
@@ -25,6 +5,7 @@ proc fail {msg} {
     exit 1
 }
 
+# kit and source paths
 set repo [file normalize [file join [file dirname [info script]] ..]]
 if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 set pdk  [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
@@ -43,7 +24,7 @@ proc slurp {path} {
     return $text
 }
 
-# Cells that the Liberty file offers, and cells that have a SPICE model.
+# liberty cells and spice subcircuits
 set libnames {}
 foreach {whole name} [regexp -all -inline -line -- \
         {^\s*cell\s*\(\s*"?(sky130_fd_sc_hd__[A-Za-z0-9_]+)"?\s*\)} [slurp $lib]] {
@@ -59,15 +40,16 @@ set spinames [lsort -unique $spinames]
 if {[llength $libnames] == 0} { fail "no cells found in $lib" }
 if {[llength $spinames] == 0} { fail "no subcircuits found in $spi" }
 
-# Families never offered to abc: power-management, delay, clock and
-# probe cells, tie cells (handled by hilomap below), fill and tap cells,
-# multi-output adders.
+# families kept from abc
 set excluded_families {
     *lpflow* *dlygate* *dlymetal* *clkdly* *clkbuf* *clkinv* *probe*
     *conb* *tap* *fill* *decap* *diode* *macro* *bufbuf* *bufinv*
     *__fa_* *__fah* *__ha_*
 }
 
+# offer abc only drive-2 cells that have a spice model. a drive-1 cell is too
+# weak for a bank gate output (about 100 fF), and the deck needs a subcircuit
+# for every cell.
 set dont_use {}
 set offered {}
 foreach c $libnames {
@@ -90,23 +72,24 @@ foreach c $libnames {
 if {[llength $offered] == 0} { fail "no cells left to offer abc" }
 puts "synth_ctrl.tcl: [llength $libnames] Liberty cells, [llength $spinames] SPICE subcircuits, [llength $offered] offered to abc"
 
-# Kit cells as blackboxes, so that port directions are known to select and
-# check after mapping.
+# kit cells as blackboxes
 read_liberty -lib $lib
 
-# Elaborate and optimise generically.
+# elaborate
 read_slang $rtl
 hierarchy -check -top fm_ctrl
 synth -top fm_ctrl -flatten
 select -assert-none t:\$dff t:\$_DFF_* t:\$_DLATCH_* t:\$dlatch t:\$mem*
 
-# Map to the kit. There is no state, so no dfflibmap.
+# map to the kit
+# abc hangs when TMPDIR is a long path. run yosys with TMPDIR=/tmp.
 abc -liberty $lib {*}$dont_use
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 
-# Strong power-down drivers: pdb from a single inverter resized to inv_4,
-# pdx from pd through buf_4 (abc leaves pdx as a plain wire from pd).
+# pdb and pdx each drive about 200 fF of analog gates. the inverter on pdb is
+# resized from inv_2 to inv_4, and pdx gets a buf_4 from pd because abc leaves
+# it as a plain wire.
 select -assert-count 1 w:pdb %ci1 c:* %i
 select -assert-count 1 w:pdb %ci1 t:sky130_fd_sc_hd__inv_2 %i
 chtype -set sky130_fd_sc_hd__inv_4 w:pdb %ci1 t:sky130_fd_sc_hd__inv_2 %i
@@ -115,11 +98,12 @@ insbuf -buf sky130_fd_sc_hd__buf_4 A X w:pdx
 opt_clean -purge
 select -assert-count 1 w:pdx %ci1 t:sky130_fd_sc_hd__buf_4 %i
 
-# Nothing generic may be left, and the cell count stays small.
+# final checks
 select -assert-none t:\$*
 select -assert-max 24 c:*
 check -assert
 
+# write netlist
 file mkdir [file dirname $out]
 tee -o [file join $repo build ctrl fm_ctrl.stat] stat -liberty $lib
 write_verilog -noattr -noexpr -nohex -nodec $out
