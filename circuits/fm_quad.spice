@@ -11,10 +11,10 @@ XM4 IFIN GP D2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=2.32 pd=2
 XC1 LOP CP sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XC2 LON CN sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
-* 610 ohm into the gates sets the commutation delay, so the switched residue lags the lo by
-* about the same 21 degrees as the trim injection
-XR3 CP GP sky130_fd_pr__res_generic_po w=1 l=12.7
-XR4 CN GN sky130_fd_pr__res_generic_po w=1 l=12.7
+* 840 ohm into the gates sets the commutation delay, so the switched residue lags the lo by
+* about as much as the trim injection does
+XR3 CP GP sky130_fd_pr__res_generic_po w=1 l=17.4
+XR4 CN GN sky130_fd_pr__res_generic_po w=1 l=17.4
 XR1 VLO GP VSS sky130_fd_pr__res_high_po w=0.69 l=7.36
 XR2 VLO GN VSS sky130_fd_pr__res_high_po w=0.69 l=7.36
 
