@@ -60,6 +60,21 @@ rifn ifn 0 10k
 """
 
 
+def trim_figures(zero, trimmed, required_db=12.0):
+    """Gain of the trim in dB and whether it reaches the required gain."""
+    gain = trim.iso_db(zero) - trim.iso_db(trimmed)
+    return gain, 1 if gain >= required_db else 0
+
+
+def held_points(corner):
+    """Supply and temperature points of the held code, the trim point excluded."""
+    points = []
+    for point in [corner] + EXTREMES:
+        if point != TRIM_POINT and point not in points:
+            points.append(point)
+    return points
+
+
 def top_subcircuit():
     lines = (ROOT / "circuits" / "fatmixer.spice").read_text().splitlines()
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
@@ -123,21 +138,17 @@ def main():
 
     # code held at the corner and at the four extremes
     held = [trimmed]
-    points = []
-    for point in [corner] + EXTREMES:
-        if point != TRIM_POINT and point not in points:
-            points.append(point)
-    for point in points:
+    for point in held_points(corner):
         held.append(bench.measure(result.pins, *point))
     bench.session.close()
 
-    gain = trim.iso_db(zero) - trim.iso_db(trimmed)
+    gain, hit = trim_figures(zero, trimmed)
     print(f"trim_code = {result.code}")
     print(f"trim_runs = {bench.runs}")
     print(f"iso_zero_db = {trim.iso_db(zero):.3f}")
     print(f"residue_phase_deg = {math.degrees(cmath.phase(zero)):.2f}")
     print(f"trim_gain_db = {gain:.3f}")
-    print(f"trim_hit = {1 if gain >= 12.0 else 0}")
+    print(f"trim_hit = {hit}")
     for value in held:
         print(f"iso_db = {trim.iso_db(value):.3f}")
 

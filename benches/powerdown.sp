@@ -39,7 +39,7 @@ rifp ifp 0 10k
 cifn ifn 0 1p
 rifn ifn 0 10k
 
-* every internal node starts at VSS or at VDD
+* every internal node starts at VSS or at VDD; held through the operating point, then released
 .ic v(xdut.pdb)={start*vdd} v(xdut.pdx)={start*vdd} v(xdut.vbt)={start*vdd} v(xdut.vbf)={start*vdd}
 .ic v(xdut.vrf)={start*vdd} v(xdut.vlo)={start*vdd} v(xdut.ifip)={start*vdd} v(xdut.ifin)={start*vdd}
 .ic v(xdut.gc3)={start*vdd} v(xdut.gc2)={start*vdd} v(xdut.gc1)={start*vdd} v(xdut.gc0)={start*vdd}
@@ -63,7 +63,7 @@ set nodes = ( xdut.pdb xdut.pdx xdut.vbt xdut.vbf xdut.vrf xdut.vlo xdut.ifip xd
 alterparam alo=0.4472
 alterparam start=0
 reset
-tran 10p 300n 200n 10p uic
+tran 10p 300n 200n 10p
 meas tran idd avg i(vdd) from=200n to=300n
 meas tran ibias_current avg i(vib) from=200n to=300n
 echo "supply on vss $&idd $&ibias_current"
@@ -76,7 +76,7 @@ destroy all
 alterparam alo=0.4472
 alterparam start=1
 reset
-tran 10p 300n 200n 10p uic
+tran 10p 300n 200n 10p
 meas tran idd avg i(vdd) from=200n to=300n
 meas tran ibias_current avg i(vib) from=200n to=300n
 echo "supply on vdd $&idd $&ibias_current"
@@ -89,7 +89,7 @@ destroy all
 alterparam alo=0
 alterparam start=0
 reset
-tran 10p 300n 200n 10p uic
+tran 10p 300n 200n 10p
 meas tran idd avg i(vdd) from=200n to=300n
 meas tran ibias_current avg i(vib) from=200n to=300n
 echo "supply off vss $&idd $&ibias_current"
@@ -102,7 +102,7 @@ destroy all
 alterparam alo=0
 alterparam start=1
 reset
-tran 10p 300n 200n 10p uic
+tran 10p 300n 200n 10p
 meas tran idd avg i(vdd) from=200n to=300n
 meas tran ibias_current avg i(vib) from=200n to=300n
 echo "supply off vdd $&idd $&ibias_current"

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SAMPLES = 11
-WORKERS = 4
+WORKERS = os.cpu_count() or 1
 
 
 def sample_header(header, seed):

@@ -2,7 +2,8 @@
 .subckt fm_bias IBIAS PD PDB VBT VBF VRF VLO VDD VSS
 
 * reference diode, opened in power-down; 20 uA at 5 uA/um
-XM1 IBIAS PDB REF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the series switch has only VDD less the diode to turn on, 0.85 V at ss and -40 C, so it is wide
+XM1 IBIAS PDB REF VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM2 REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * IBIAS tied to VDD in power-down, so a supply-fed source sees no voltage

@@ -27,3 +27,7 @@ The tail and follower bias lines had 19 kohm filters, the RF gates 10 kohm and t
 ## Integration noise in the isolation measurement
 
 With mismatch, the residue at the IF pins is about 1e-4 of the LO. With trapezoidal integration its phasor moved by about 1 dB and 5 degrees from one 10 ns window to the next, and a 0.5 ps step moved it differently from a 2 ps step, so the scatter was numerical. Tightening reltol to 1e-5 did not help. Gear integration gives a smooth result that is settled within 0.2 dB and 1 degree from 40 ns on, with half the time points. The isolation and median testbenches use Gear and a 40 ns run, measured over the last 24 LO periods.
+
+## Reference current at the slow corner
+
+At ss, 1.62 V and -40 C the conversion testbench drew 1.6 mW instead of about 2.7 mW, because the tail carried half its current. The series switch that opens the reference diode in power-down had its source on the diode at 0.77 V, so with its gate at VDD it had 0.85 V of gate drive against a threshold raised by body effect. It passed only 12.7 uA, and the testbench's ideal current source pushed IBIAS to 2.35 V, above the supply. A 20 um nfet_01v8 still needed IBIAS at 1.48 V. The switch is now a 20 um nfet_01v8_lvt, which holds IBIAS at 0.82 V at ss with 20 uA in the diode. In power-down it leaks 85 nA at ff and 85 C.
