@@ -25,30 +25,30 @@ The residue lags the LO by the quad's commutation delay, which a 840 ohm res_gen
 
 ## Phase and range at typical
 
-The table gives the change of the output feedthrough (IFP - IFN over LOP - LON) from code zero for each signed code, from the trimpath testbench on the mismatch-free circuit at tt, 1.8 V and 27 C. The residue axis is the mean phase, folded to -90..90 degrees, of the five samples above -80 dB at code zero in the isolation run at tt, where the pair mismatch dominates: 8.8 degrees, with those five spread from 5.7 to 13.9 degrees.
+The table gives the change of the output feedthrough (IFP - IFN over LOP - LON) from code zero for each signed code, from the trimpath testbench on the mismatch-free circuit at tt, 1.8 V and 27 C (run C in the README). The residue axis is the mean phase, folded to -90..90 degrees, of the samples at tt whose residue at code zero is large enough for the pair mismatch to dominate. In run B that is the five samples above -85 dB, with an axis of 13.9 degrees (spread 4.8 to 22.4). In run A, with another draw of samples, the five above -80 dB gave 8.8 degrees (spread 5.7 to 13.9).
 
-| Code | Change | Angle (deg) | From the residue axis (deg) |
-|---|---|---|---|
-| +1 | 4.52e-5 | -175.8 | -4.6 |
-| -1 | 4.51e-5 | 3.8 | -5.0 |
-| +2 | 9.29e-5 | -173.5 | -2.2 |
-| -2 | 9.20e-5 | 5.6 | -3.2 |
-| +4 | 1.89e-4 | -170.5 | 0.7 |
-| -4 | 1.88e-4 | 9.6 | 0.8 |
-| +8 | 3.89e-4 | -167.7 | 3.5 |
-| -8 | 3.88e-4 | 12.1 | 3.3 |
-| +15 | 7.21e-4 | -170.2 | 1.0 |
-| -15 | 7.20e-4 | 9.6 | 0.8 |
+| Code | Change | Angle (deg) | From the axis of run B (deg) | From the axis of run A (deg) |
+|---|---|---|---|---|
+| +1 | 4.54e-5 | -176.8 | -10.7 | -5.6 |
+| -1 | 4.48e-5 | 3.6 | -10.4 | -5.2 |
+| +2 | 9.41e-5 | -173.0 | -6.9 | -1.8 |
+| -2 | 9.33e-5 | 6.5 | -7.4 | -2.3 |
+| +4 | 1.89e-4 | -170.4 | -4.3 | 0.8 |
+| -4 | 1.87e-4 | 9.5 | -4.4 | 0.7 |
+| +8 | 3.90e-4 | -167.9 | -1.8 | 3.4 |
+| -8 | 3.88e-4 | 12.2 | -1.7 | 3.4 |
+| +15 | 7.22e-4 | -170.2 | -4.1 | 1.0 |
+| -15 | 7.11e-4 | 9.7 | -4.2 | 0.9 |
 
-The matching rule of the design review (finding R4) asks for the injection within 5 degrees of the residue over magnitudes 1 to 8 and within 10 degrees at full scale. Full scale is within 1 degree. Over magnitudes 1 to 8 the worst code is -1, at 5.03 degrees, which is at the edge of the rule and inside the scatter of the residue's own axis.
+The matching rule of the design review (finding R4) asks for the injection within 5 degrees of the residue over magnitudes 1 to 8 and within 10 degrees at full scale. Full scale meets it against either axis. Over magnitudes 1 to 8 it is met at 4 and 8 against both, but codes 1 and 2 miss against the axis of run B (by up to 5.7 degrees) and code 1 misses against that of run A (by 0.6 degree). The residue's own axis moves by 5 degrees between the two draws and spreads by up to 18 degrees between samples, so the rule is not met in a way that holds for every draw.
 
-The rms of the untrimmed residue over the 11 samples of the same isolation run is 1.37e-4 of the LO (-77.3 dB), so full scale is 5.3 sigma and the LSB is 0.33 sigma. The step grows by about 8 % from code 1 to code 8 (4.52e-5 a code at 1, 4.87e-5 at 8), which the neighbour check of the procedure absorbs. Full scale against the passive corners (finding R9) is not simulated yet.
+The rms of the untrimmed residue over the 11 samples at tt is 1.37e-4 of the LO (-77.3 dB) in run A, so full scale is 5.3 sigma and the LSB is 0.33 sigma. The step grows by about 8 % from code 1 to code 8 (4.54e-5 a code at 1, 4.87e-5 at 8), which the neighbour check of the procedure absorbs. Full scale against the passive corners (finding R9) is not simulated yet.
 
 | Attempt | Change | Result |
 |---|---|---|
 | 1 | 50 fF capacitors, 5 to 40 ohm segments with the LSB next to MID | full scale 1.7 sigma, steps far from binary, angle over codes spread by 60 degrees |
 | 2 | 100 fF capacitors, segments solved against the switch, MSB next to MID | full scale 4.3 sigma, angle within 6 degrees over codes, residue 21 degrees ahead of the injection |
-| 3 | 610 ohm, then 840 ohm in series with the quad gates | residue axis moved to the injection's, as in the table above |
+| 3 | 610 ohm, then 840 ohm in series with the quad gates | residue axis moved to within a few degrees of the injection's, as in the table above |
 
 ## Procedure
 
