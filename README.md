@@ -108,7 +108,7 @@ The tools are ngspice 45 with libngspice (the isolation testbenches hold one ses
 | wakeup | PD released at 100 ns, 10 MHz IF envelope over 2 us | 3 corners | 754 s (trapezoidal) | 490 to 770 s |
 | trimpath | injected phasor of one trim pair against code, mismatch-free, at 1.8 V and 27 C | by hand (`make trimpath`) | about 300 s | |
 
-Times are wall-clock seconds of one run, the first at tt on an otherwise idle core and those of run B with every core busy. Run B took 33 minutes on 8 cores and 236 CPU minutes, which is about what CI needs on this machine. On a 2-core machine the same run would take about two hours.
+Times are wall-clock seconds of one run, the first at tt on an otherwise idle core and those of run B with every core busy. Run B took 33 minutes on 8 cores and 236 CPU minutes, and CI on a fresh clone of commit f1848f1 took 32 minutes. On a 2-core machine the same run would take about two hours.
 
 ## Design documents
 
