@@ -16,7 +16,6 @@ from fatmixer.spice import Session, SpiceError
 F_LO = 2.41e9
 PERIODS = 24
 T_STOP = 40e-9
-T_START = T_STOP - (PERIODS + 1) / F_LO
 TRIM_POINT = (1.8, 27.0)
 EXTREMES = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
 
@@ -88,27 +87,35 @@ def write_deck(folder):
     return deck
 
 
+def measure_commands(pins, vdd, temp, record, stop=T_STOP):
+    """One feedthrough run of the deck, the same lines in a session and in a plain deck's .control."""
+    start = stop - (PERIODS + 1) / F_LO
+    return [
+        f"alterparam code={pins}",
+        f"alterparam vdd={vdd}",
+        "reset",
+        f"option temp={temp}",
+        "save v(ifp) v(ifn) v(lop) v(lon)",
+        f"tran 1p {stop:.6e} {start:.6e} 2p",
+        "let ifd = v(ifp) - v(ifn)",
+        "let lod = v(lop) - v(lon)",
+        f"wrdata {record} ifd lod",
+        "destroy all",
+    ]
+
+
 class Bench:
     def __init__(self, folder):
         self.folder = folder
         self.session = Session(folder / "ngspice.log")
-        self.session.command(f"source {write_deck(folder)}")
+        self.session.source(write_deck(folder))
         self.runs = 0
 
-    def measure(self, pins, vdd, temp):
+    def measure(self, pins, vdd, temp, stop=T_STOP):
         """Complex feedthrough, IF over LO, at one pin code, supply and temperature."""
-        command = self.session.command
-        command(f"alterparam code={pins}")
-        command(f"alterparam vdd={vdd}")
-        command("reset")
-        command(f"option temp={temp}")
-        command("save v(ifp) v(ifn) v(lop) v(lon)")
-        command(f"tran 1p {T_STOP:.6e} {T_START:.6e} 2p")
         record = self.folder / f"record_{self.runs:02d}.txt"
-        command("let ifd = v(ifp) - v(ifn)")
-        command("let lod = v(lop) - v(lon)")
-        command(f"wrdata {record} ifd lod")
-        command("destroy all")
+        for line in measure_commands(pins, vdd, temp, record, stop):
+            self.session.command(line)
         self.runs += 1
         time, columns = trim.read_record(record)
         record.unlink()
@@ -120,6 +127,14 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
     bench = Bench(folder)
+
+    if "--zero-only" in sys.argv[1:]:
+        zero = bench.measure(trim.to_pins(0), *TRIM_POINT)
+        bench.session.close()
+        print(f"iso_zero_db = {trim.iso_db(zero):.3f}")
+        print(f"residue_re = {zero.real:.6e}")
+        print(f"residue_im = {zero.imag:.6e}")
+        return
 
     # trim at 1.8 V and 27 C
     def at_trim_point(signed_code):
@@ -134,6 +149,8 @@ def main():
         print(f"trim_code = {result.code}")
         print(f"iso_zero_db = {trim.iso_db(zero):.3f}")
         print(f"iso_trim_db = {trim.iso_db(trimmed):.3f}")
+        print(f"residue_re = {zero.real:.6e}")
+        print(f"residue_im = {zero.imag:.6e}")
         return
 
     # code held at the corner and at the four extremes

@@ -1,4 +1,4 @@
-* fatmixer wakeup: PD falls at 100 ns with rf and lo on, 10 MHz if envelope over 2 us
+* fatmixer wakeup: PD falls at 100 ns with rf and lo on, 10 MHz if envelope over 1.4 us
 .include ../circuits/fatmixer.spice
 
 .options method=gear
@@ -37,7 +37,7 @@ rifn ifn 0 10k
 .control
 set num_threads=1
 save v(ifp) v(ifn)
-tran 0.1n 2u 0 10p
+tran 0.1n 1.4u 0 20p
 linearize v(ifp) v(ifn)
 let ifd = v(ifp) - v(ifn)
 wrdata wakeup.txt ifd

@@ -22,7 +22,7 @@ XM6 VRF PMIR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 XM7 VLO PMIR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vrf stack: pair replica at the pair's current density over the tail headroom, 0.25 V
-XM8 VRF VRF XRF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8 VRF VRF XRF VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.4 ad=0.75 as=0.75 pd=5.78 ps=5.78
 XR3 XRF VSS VSS sky130_fd_pr__res_high_po w=0.69 l=25
 
 * vlo stack: switch replica at the switch's on density over the quad source level, 0.45 V

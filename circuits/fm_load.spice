@@ -16,6 +16,4 @@ XC2 IFIN VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 XM2 IFIP PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM3 IFIN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates
-CW1 TOP VSS 10f
 .ends fm_load

@@ -5,7 +5,8 @@ The plan was reviewed against the specification before any circuit was designed.
 shown by a case worked by hand from the plan and the kit's model files, not by simulation. The plan was
 corrected for each, and the last column names the testbench or run that now covers it. Findings R1 to
 R12 come from the first review. Finding S1 comes from a second reading of the plan and the
-specification.
+specification. Findings F1 to F7 come from a review of the first transistor-level cut, and each of them
+was measured on that circuit.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +107,56 @@ specification.
      - trim_hit is kept, and an own row compares the median isolation at code zero with the median
        after trim over the same 11 samples at typical, 1.8 V and 27 C.
      - own row trim_median (trimstats bench)
+   * - F1
+     - The isolation, median and phase testbenches drove ngspice through libngspice from the
+       project's root, where the .spiceinit of the plain decks is not read, so the kit ran without its
+       compatibility mode. Sample 2 at tt read -100.3 dB at code zero through the session and -77.3 dB
+       in a plain deck of the same text. Every isolation figure of the first cut was void.
+     - serious
+     - The session sends the kit's mode lines (ngbehavior=hsa, ng_nomodcheck) and the lines of the
+       exported .spiceinit before it reads a deck, and refuses a deck that ngspice did not read in
+       that mode.
+     - tests/test_session.py: one mismatch sample at code zero through the session and through a plain
+       ``ngspice -b`` run of the same text, equal within 0.01 dB and 0.1 degree
+   * - F2
+     - Full scale was 7.5 sigma of the zero-code residue (sigma -80.3 dB over 96 samples, full scale
+       -62.8 dB), so the LSB of 0.5 sigma left the typical sample half trimmed.
+     - serious
+     - Full scale is set near 2.5 to 3 sigma at typical with sigma taken from 96 samples, so the LSB is
+       near 0.2 sigma.
+     - trimstats with 96 samples at code zero (residue_major_db) beside trimpath at tt, ss and ff
+   * - F3
+     - The principal axis of the sampled residue lay 5.6 degrees from the injection's axis.
+     - serious
+     - The quad gate resistance, which sets the commutation delay, is tuned so that the residue's axis
+       meets the injection's.
+     - trimpath at tt beside the residue axis of the 96-sample run
+   * - F4
+     - In 200 draws of the four T networks the step error was 0.9 LSB rms at the 7-to-8 transition
+       and 10 % of the banks were not monotonic, from res_generic_po mismatch on segments of 1.75 to
+       5.9 um2 and steps taken as the difference between a segment and its switch.
+     - serious
+     - Every segment is built from one 22.5 by 1.6 um unit and every switch from one 3.45 um finger,
+       each switch 6.65 times its segment, so the steps are binary by construction at every corner.
+     - bank testbench, 200 draws (worst step error, monotonic draws, code-zero offset)
+   * - F5
+     - The residue's minor axis was 0.16 of its major axis, a term that a single-axis trim cannot
+       reach, from a source not known.
+     - serious
+     - A sensitivity testbench gives the phasor of every mismatch term for one sigma of its source,
+       and the largest term off the trim axis is reduced.
+     - residue testbench at tt beside the 96-sample run
+   * - F6
+     - Conversion gain at ff was 6.72 dB on the schematic, 0.72 dB over the limit before extraction.
+     - serious
+     - The pair is 64 um wide rather than 48 um, which raises gm/ID, and the VRF replica follows it.
+     - convert at ff (cg, function), and the crossings
+   * - F7
+     - The median testbench wrote its own sample headers for seeds 1 to 11 and so ignored another
+       draw of samples. A simulator output file was committed, and the README said that matplotlib was
+       not installed although the package registry serves it.
+     - minor
+     - The median testbench takes its seeds from a draw number with signoff's own rule
+       (TRIM_DRAW, to be given beside ``--seed``). The output file is removed and ignored, and CI
+       installs gdstk and matplotlib.
+     - tests/test_trimstats.py (seeds of a draw)

@@ -3,6 +3,7 @@
 import ctypes
 import ctypes.util
 import os
+import pathlib
 
 
 class SpiceError(RuntimeError):
@@ -15,6 +16,26 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 _SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
 _SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
 _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+# the kit's models need the hspice compatibility mode, which a plain deck gets from signoff's .spiceinit
+KIT_MODE = ("set ngbehavior=hsa", "set ng_nomodcheck")
+
+
+def start_lines(environ=None):
+    """The lines a plain deck's ngspice runs at start-up: the kit's mode, then signoff's .spiceinit where it is exported."""
+    environ = os.environ if environ is None else environ
+    lines = list(KIT_MODE)
+    folder = environ.get("SPICE_USERINIT_DIR")
+    if folder:
+        path = pathlib.Path(folder) / ".spiceinit"
+        if not path.is_file():
+            raise SpiceError(f"SPICE_USERINIT_DIR is set but {path} does not exist")
+        for line in path.read_text().splitlines():
+            line = line.strip()
+            if line and not line.startswith(("*", "#")) and line not in lines:
+                lines.append(line)
+    return lines
 
 
 def _library():
@@ -35,6 +56,7 @@ class Session:
         Session._instance = self
         self.log = open(log_path, "w")
         self.errors = []
+        self.output = []
         self.exited = False
         self._lib = _library()
 
@@ -52,11 +74,14 @@ class Session:
         status = self._lib.ngSpice_Init(*self._callbacks, None)
         if status != 0:
             raise SpiceError(f"ngSpice_Init returned {status}")
+        for line in start_lines():
+            self.command(line)
         self.command("set num_threads=1")
 
     def _on_char(self, text, ident, user):
         line = text.decode(errors="replace")
         self.log.write(line + "\n")
+        self.output.append(line)
         body = line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line
         if body.lstrip().lower().startswith("error") or "simulation interrupted" in body.lower():
             self.errors.append(body.strip())
@@ -77,6 +102,14 @@ class Session:
         if status != 0 or len(self.errors) > before:
             found = "; ".join(self.errors[before:]) or f"status {status}"
             raise SpiceError(f"'{text}' failed: {found}")
+
+    def source(self, deck):
+        """Read a deck, and refuse it if ngspice did not read it in the kit's mode."""
+        before = len(self.output)
+        self.command(f"source {deck}")
+        said = "\n".join(self.output[before:])
+        if "No compatibility mode selected" in said or "Compatibility modes selected: hs a" not in said:
+            raise SpiceError(f"{deck} was not read in the kit's compatibility mode (hs a)")
 
     def close(self):
         self.log.close()

@@ -1,3 +1,5 @@
+import cmath
+import math
 import pathlib
 import sys
 
@@ -54,12 +56,73 @@ def test_sample_header_without_a_seed_fails():
 
 
 def test_read_figures():
-    figures = trimstats.read_figures("trim_code = -3\niso_zero_db = -77.125\niso_trim_db = -93.5\n")
+    figures = trimstats.read_figures("trim_code = -3\niso_zero_db = -77.125\niso_trim_db = -93.5\n"
+                                     "residue_re = -1.25e-04\nresidue_im = 3e-05\n")
     assert figures["iso_zero_db"] == pytest.approx(-77.125)
     assert figures["iso_trim_db"] == pytest.approx(-93.5)
+    assert figures["residue_re"] == pytest.approx(-1.25e-4)
+
+
+def test_read_figures_of_a_zero_code_run():
+    figures = trimstats.read_figures("iso_zero_db = -80\nresidue_re = 1e-4\nresidue_im = 0\n",
+                                     ("iso_zero_db", "residue_re", "residue_im"))
+    assert figures["residue_im"] == 0.0
 
 
 @pytest.mark.parametrize("text", ["", "iso_zero_db = -77\n", "iso_zero_db = -77\niso_trim_db = n/a\n"])
 def test_missing_or_garbled_figures_fail(text):
     with pytest.raises(ValueError, match="missing"):
         trimstats.read_figures(text)
+
+
+def test_seeds_are_those_of_the_signoff_samples():
+    seeds, workers = trimstats.settings({"TRIM_SAMPLES": "3", "TRIM_WORKERS": "2"})
+    assert seeds == [1, 2, 3]
+    assert workers == 2
+    seeds, _ = trimstats.settings({"TRIM_SAMPLES": "2", "TRIM_DRAW": "7"})
+    assert seeds == [70001, 70002]
+
+
+def test_settings_refuse_no_samples():
+    with pytest.raises(ValueError):
+        trimstats.settings({"TRIM_SAMPLES": "0"})
+
+
+def test_principal_axes_of_a_known_cloud():
+    # points along 30 degrees with rms 2, and across it with rms 0.5
+    axis = cmath.exp(1j * math.radians(30))
+    residues = [axis * (2.0 * a + 0.5j * b) for a in (-1, 1) for b in (-1, 1)]
+    major, minor, angle = trimstats.principal_axes(residues)
+    assert major == pytest.approx(2.0)
+    assert minor == pytest.approx(0.5)
+    assert angle == pytest.approx(30.0)
+
+
+def test_principal_axis_is_folded_and_order_free():
+    axis = cmath.exp(1j * math.radians(-160))
+    residues = [axis * 3.0, -axis * 1.0, 0.1j * axis, -0.1j * axis]
+    first = trimstats.principal_axes(residues)
+    second = trimstats.principal_axes(residues[::-1])
+    assert first[2] == pytest.approx(20.0)
+    assert second == pytest.approx(first)
+    assert first[0] > first[1]
+
+
+@pytest.mark.parametrize("residues", [[1e-4], [1e-4, float("nan")]])
+def test_principal_axes_need_finite_residues(residues):
+    with pytest.raises(ValueError):
+        trimstats.principal_axes(residues)
+
+
+def test_set_gains_of_equal_samples_are_exact():
+    gains = trimstats.set_gains([-80.0] * 20, [-95.0] * 20, sets=50)
+    assert gains.shape == (50,)
+    assert gains == pytest.approx(15.0)
+
+
+def test_set_gains_are_repeatable_and_need_enough_samples():
+    zero = [-70.0 - k for k in range(15)]
+    trimmed = [-90.0 - 2 * k for k in range(15)]
+    assert trimstats.set_gains(zero, trimmed, sets=20) == pytest.approx(trimstats.set_gains(zero, trimmed, sets=20))
+    with pytest.raises(ValueError):
+        trimstats.set_gains(zero[:10], trimmed[:10])
