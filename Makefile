@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG = signoff/fatmixer.toml
 
-.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core
+.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets crossings
 
 all: ctrl
 
@@ -15,16 +15,32 @@ circuits/fm_ctrl.spice: rtl/fm_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_to_sp
 gmid:
 	$(PYTHON) scripts/gmid.py
 
-convert isolation powerdown wakeup: ctrl
+convert isolation powerdown wakeup trimpath bank: ctrl annotate
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-trimpath: ctrl
-	signoff sim $(CONFIG) trimpath --corner $(CORNER)
+# the sensitivity run perturbs devices by their schematic names, so it runs on the schematic core
+residue: ctrl
+	signoff sim $(CONFIG) residue --corner $(CORNER) --schematic
+
+# longer runs, recorded in the README: residue statistics and the median trim gain over 96 samples
+# at tt, and the short testbenches at the crossings of process, supply, temperature and passives
+SAMPLES ?= 96
+CROSSINGS = ss_hot,ff_cold,tt_rhigh,tt_rlow,ss_rlow,ff_rhigh
+
+sigma: ctrl annotate
+	TRIM_ZERO_ONLY=1 TRIM_SAMPLES=$(SAMPLES) signoff sim $(CONFIG) trimstats --corner tt --out build/sigma
+
+trimsets: ctrl annotate
+	TRIM_SAMPLES=$(SAMPLES) signoff sim $(CONFIG) trimstats --corner tt --out build/trimsets
+
+crossings: ctrl annotate
+	signoff sim sweeps/crossings.toml convert --corner $(CROSSINGS) --at code=0 --out build/crossings/convert
+	signoff sim sweeps/crossings.toml powerdown wakeup --corner $(CROSSINGS) --out build/crossings/powerdown
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: ctrl
+signoff: ctrl annotate
 	signoff run $(CONFIG)
 
 # the drawn core, its contact heads and its extraction with the heads annotated

@@ -88,7 +88,11 @@ def write_deck(folder):
 
 
 def measure_commands(pins, vdd, temp, record, stop=T_STOP):
-    """One feedthrough run of the deck, the same lines in a session and in a plain deck's .control."""
+    """One feedthrough run of the deck, the same lines in a session and in a plain deck's .control.
+
+    The step is held at 4 ps. A mismatch sample's residue scatters by about 2.5e-5 of the LO
+    between steps of 0.25 and 4 ps without converging, so a finer step buys no accuracy.
+    """
     start = stop - (PERIODS + 1) / F_LO
     return [
         f"alterparam code={pins}",
@@ -96,7 +100,7 @@ def measure_commands(pins, vdd, temp, record, stop=T_STOP):
         "reset",
         f"option temp={temp}",
         "save v(ifp) v(ifn) v(lop) v(lon)",
-        f"tran 1p {stop:.6e} {start:.6e} 2p",
+        f"tran 2p {stop:.6e} {start:.6e} 4p",
         "let ifd = v(ifp) - v(ifn)",
         "let lod = v(lop) - v(lon)",
         f"wrdata {record} ifd lod",

@@ -3,6 +3,7 @@
 
 import cmath
 import collections
+import functools
 import math
 import os
 import pathlib
@@ -67,6 +68,11 @@ TERMS = [
     Term("sink_vth", "xbuf.xm3", VTH, 2),
 ]
 
+# the repeats move the RF coupling capacitor by a thousandth of its sigma, which changes nothing
+# physically but changes the simulator's path; their spread shows the numerical scatter of one run
+DITHERS = [(), (("xcore.xgm.xc1", MIM, 1e-3),), (("xcore.xgm.xc1", MIM, -1e-3),)]
+REPEATED = {"pair_vth"}
+
 DRAW = re.compile(r"MC_MM_SWITCH\s*\*\s*AGAUSS\s*\(\s*0\s*,\s*1(?:\.0*)?\s*,\s*1\s*\)", re.I)
 CONSTANT = re.compile(r"\bsw_mm_\w+", re.I)
 SUFFIX = "_residue"
@@ -93,6 +99,16 @@ def angle_from_axis(value, axis):
 def central_difference(plus, minus):
     """Change for one sigma from runs at +1 and -1 sigma."""
     return (plus - minus) / 2
+
+
+def mean_and_spread(values):
+    """Mean of repeated phasors and the largest angle, in degrees, of any of them from the mean."""
+    if not values:
+        raise ValueError("no values to average")
+    mean = sum(values) / len(values)
+    if mean == 0:
+        raise ValueError("repeated phasors average to zero")
+    return mean, max(abs(math.degrees(cmath.phase(value / mean))) for value in values)
 
 
 def power_sums(terms, axis):
@@ -209,7 +225,9 @@ def find_instance(lines, span, name):
         fields = lines[index].split()
         if fields and fields[0].lower() == name:
             return index
-    raise ValueError(f"instance {name} not found in line {span[0] + 1}'s subcircuit")
+    cell = lines[span[0]].split()[1]
+    raise ValueError(f"instance {name} not found in {cell}; the terms name schematic instances, "
+                     "so an extracted cell must be run with --schematic")
 
 
 def retarget(line, old, new):
@@ -228,11 +246,16 @@ def uses(lines, name):
                if line.split() and line.split()[0][0] in "xX" and instance_target(line).lower() == name)
 
 
+@functools.lru_cache(maxsize=None)
+def read_lines(path):
+    return pathlib.Path(path).read_text().splitlines()
+
+
 def kit_subckt(files, name):
     """The lines of a device subcircuit of the kit, from .subckt to .ends."""
     pattern = re.compile(r"^\s*\.subckt\s+" + re.escape(name) + r"\s", re.I)
     for path in files:
-        lines = pathlib.Path(path).read_text().splitlines()
+        lines = read_lines(str(path))
         for start, line in enumerate(lines):
             if pattern.match(line):
                 for end in range(start + 1, len(lines)):
@@ -242,7 +265,7 @@ def kit_subckt(files, name):
     raise ValueError(f"device {name} not found in the kit's model files")
 
 
-def fixed_draw(device_lines, name, constant, sigmas=1.0):
+def fixed_draw(device_lines, name, constant, sigmas, suffix):
     """Private copy of a kit device whose draw for constant is fixed at sigmas and every other draw at zero."""
     copy = []
     chosen = 0
@@ -259,8 +282,8 @@ def fixed_draw(device_lines, name, constant, sigmas=1.0):
         copy.append(line)
     if chosen != 1:
         raise ValueError(f"{name} has {chosen} draws scaled by {constant}, expected one")
-    copy[0] = re.sub(re.escape(name), name + SUFFIX, copy[0], count=1, flags=re.I)
-    copy[-1] = f".ends {name}{SUFFIX}"
+    copy[0] = re.sub(re.escape(name), name + suffix, copy[0], count=1, flags=re.I)
+    copy[-1] = f".ends {name}{suffix}"
     return copy
 
 
@@ -269,52 +292,54 @@ def header_files(header):
             if line.lower().startswith(".include")]
 
 
-def perturbed_netlist(netlist, top, device, constant, model_files, sigmas=1.0):
-    """Copy of the netlist with one device moved by its own kit draw.
+def perturbed_netlist(netlist, top, changes, model_files):
+    """Copy of the netlist with each (device, constant, sigmas) of changes moved by its own kit draw.
 
-    A subcircuit on the device's path that is called more than once is cloned, so that only
+    A subcircuit on a device's path that is called more than once is cloned, so that only
     the one instance named by the path changes.
     """
     lines = join_continuations(netlist)
     top_lines = join_continuations(top)
-    every = lines + top_lines
-    path = device.lower().split(".")
-
-    # first level is an instance of the top cell
-    top_span = subckt_spans(top_lines)
-    if len(top_span) != 1:
+    top_spans = subckt_spans(top_lines)
+    if len(top_spans) != 1:
         raise ValueError("top cell text must hold exactly one subcircuit")
-    top_lines_index = find_instance(top_lines, next(iter(top_span.values())), path[0])
-    cell = instance_target(top_lines[top_lines_index]).lower()
-    if uses(every, cell) != 1:
-        raise ValueError(f"{cell} is called more than once from the top, so {path[0]} cannot be changed alone")
+    top_span = next(iter(top_spans.values()))
 
-    # walk down, cloning shared cells
-    for part in path[1:-1]:
+    for number, (device, constant, sigmas) in enumerate(changes):
+        suffix = f"{SUFFIX}{number}"
+        path = device.lower().split(".")
+
+        # first level is an instance of the top cell
+        cell = instance_target(top_lines[find_instance(top_lines, top_span, path[0])]).lower()
+        if uses(lines + top_lines, cell) != 1:
+            raise ValueError(f"{cell} is called more than once, so {path[0]} cannot be changed alone")
+
+        # walk down, cloning shared cells
+        for part in path[1:-1]:
+            spans = subckt_spans(lines)
+            if cell not in spans:
+                raise ValueError(f"subcircuit {cell} not in the netlist")
+            index = find_instance(lines, spans[cell], part)
+            child = instance_target(lines[index]).lower()
+            if child not in spans:
+                raise ValueError(f"subcircuit {child} not in the netlist")
+            if uses(lines + top_lines, child) > 1:
+                start, end = spans[child]
+                clone = [f".subckt {child}{suffix} " + " ".join(lines[start].split()[2:])]
+                clone += lines[start + 1:end] + [f".ends {child}{suffix}"]
+                lines[index] = retarget(lines[index], child, child + suffix)
+                lines += [""] + clone
+                child += suffix
+            cell = child
+
+        # the device itself
         spans = subckt_spans(lines)
-        if cell not in spans:
-            raise ValueError(f"subcircuit {cell} not in the netlist")
-        index = find_instance(lines, spans[cell], part)
-        child = instance_target(lines[index]).lower()
-        if child not in spans:
-            raise ValueError(f"subcircuit {child} not in the netlist")
-        if uses(lines + top_lines, child) > 1:
-            start, end = spans[child]
-            clone = [f".subckt {child}{SUFFIX} " + " ".join(lines[start].split()[2:])]
-            clone += lines[start + 1:end] + [f".ends {child}{SUFFIX}"]
-            lines[index] = retarget(lines[index], child, child + SUFFIX)
-            lines += [""] + clone
-            child += SUFFIX
-        cell = child
-
-    # the device itself
-    spans = subckt_spans(lines)
-    index = find_instance(lines, spans[cell], path[-1])
-    model = instance_target(lines[index])
-    if not model.lower().startswith("sky130_fd_pr__"):
-        raise ValueError(f"{device} is not a kit device ({model})")
-    lines[index] = retarget(lines[index], model, model + SUFFIX)
-    lines += [""] + fixed_draw(kit_subckt(model_files, model), model, constant, sigmas)
+        index = find_instance(lines, spans[cell], path[-1])
+        model = instance_target(lines[index])
+        if not model.lower().startswith("sky130_fd_pr__"):
+            raise ValueError(f"{device} is not a kit device ({model})")
+        lines[index] = retarget(lines[index], model, model + suffix)
+        lines += [""] + fixed_draw(kit_subckt(model_files, model), model, constant, sigmas, suffix)
     return "\n".join(lines) + "\n"
 
 
@@ -349,23 +374,31 @@ def main():
     top = isolation.top_subcircuit()
     model_files = header_files(header)
 
-    # each term is half the difference of a +1 and a -1 sigma run: single runs scatter by about 1e-6
-    # with the step control, and a difference from the one nominal run would carry its scatter into every term
-    jobs = [("nominal", netlist, [0, AXIS_CODE])]
+    # each term is half the difference of a +1 and a -1 sigma run, so that second-order parts cancel
+    # and the scatter of the one nominal run does not land on every term alike
+    jobs = {}
+    for number, dither in enumerate(DITHERS):
+        jobs[f"nominal{number or ''}"] = (list(dither), [0, AXIS_CODE])
     for term in TERMS:
-        for sign, side in ((1, "plus"), (-1, "minus")):
-            copy = perturbed_netlist(netlist, top, term.device, term.constant, model_files, sign)
-            jobs.append((f"{term.name}_{side}", copy, [0]))
+        for number, dither in enumerate(DITHERS if term.name in REPEATED else DITHERS[:1]):
+            for sign, side in ((1, "plus"), (-1, "minus")):
+                jobs[f"{term.name}_{side}{number or ''}"] = ([(term.device, term.constant, sign)] + list(dither), [0])
+    copies = {name: perturbed_netlist(netlist, top, changes, model_files) if changes else netlist
+              for name, (changes, codes) in jobs.items()}
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(zip([job[0] for job in jobs],
-                           pool.map(lambda job: run(folder / job[0], job[1], job[2]), jobs)))
+        done = pool.map(lambda name: run(folder / name, copies[name], jobs[name][1]), list(jobs))
+        results = dict(zip(jobs, done))
 
     zero = results["nominal"][0]
-    axis = results["nominal"][AXIS_CODE] - zero
+    axes = [values[AXIS_CODE] - values[0] for name, values in results.items() if name.startswith("nominal")]
+    axis, axis_spread = mean_and_spread(axes)
     terms = {}
+    spreads = {}
     for term in TERMS:
-        value = central_difference(results[f"{term.name}_plus"][0], results[f"{term.name}_minus"][0])
+        repeats = [central_difference(results[name][0], results[name.replace("_plus", "_minus")][0])
+                   for name in results if re.fullmatch(term.name + r"_plus\d*", name)]
+        value, spreads[term.name] = mean_and_spread(repeats)
         terms[term.name] = (value, term.count)
 
     print(f"zero_db = {db(abs(zero)):.3f}")
@@ -373,6 +406,7 @@ def main():
     print(f"axis_re = {axis.real:.6e}")
     print(f"axis_im = {axis.imag:.6e}")
     print(f"axis_phase_deg = {math.degrees(cmath.phase(axis)):.3f}")
+    print(f"axis_spread_deg = {axis_spread:.3f}")
 
     # table, then the same as figures
     rows = []
@@ -389,6 +423,8 @@ def main():
         print(f"term_{name}_deg = {angle:.3f}")
         print(f"term_{name}_along = {along:.6e}")
         print(f"term_{name}_across = {across:.6e}")
+        if name in REPEATED:
+            print(f"term_{name}_spread_deg = {spreads[name]:.3f}")
 
     along, across = power_sums(terms.values(), axis)
     major, ratio, angle = principal_axes(terms.values(), axis)

@@ -14,8 +14,8 @@ XC2 CN LON sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * 1.08 kohm into the gates sets the commutation delay, so the switched residue lags the lo by
 * as much as the trim injection does; r is the two contact heads of two licon each
-XR3 CP GP sky130_fd_pr__res_generic_po w=1 l=18 r=161
-XR4 CN GN sky130_fd_pr__res_generic_po w=1 l=18 r=161
+XR3 CP GP sky130_fd_pr__res_generic_po w=1 l=18 r=162.5
+XR4 CN GN sky130_fd_pr__res_generic_po w=1 l=18 r=162.5
 XR1 VLO GP VSS sky130_fd_pr__res_high_po w=0.69 l=7.36
 XR2 VLO GN VSS sky130_fd_pr__res_high_po w=0.69 l=7.36
 

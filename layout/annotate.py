@@ -27,6 +27,61 @@ def joined(text):
     return lines
 
 
+MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
+def merge_fingers(lines):
+    """Parallel fingers of one transistor as one device with nf, each junction summed on its own net.
+
+    Magic gives every drawn finger its own device, which costs ngspice a model evaluation each;
+    merged, a device draws one mismatch sample over its whole area, as the fingers' sum does.
+    """
+    out, groups, order = [], {}, []
+    for line in lines:
+        words = line.split()
+        model = next((word for word in words if word in MOS), None)
+        if model is None or not words[0].upper().startswith("X"):
+            out.append(line)
+            continue
+        drain, gate, source, body = words[1:5]
+        params = {}
+        for word in words[words.index(model) + 1:]:
+            key, equals, value = word.partition("=")
+            if not equals or not value:
+                raise ValueError(f"garbled parameter {word!r} in {line!r}")
+            params[key.lower()] = parse_number(value)
+        if any(name not in params for name in ("w", "l", *JUNCTIONS)):
+            raise ValueError(f"transistor without w, l and junctions: {line!r}")
+        key = (model, gate, body, frozenset((drain, source)), round(params["l"], 4))
+        if key not in groups:
+            groups[key] = {"name": words[0], "drain": drain, "source": source, "w": 0.0, "nf": 0,
+                           "area": Counter(), "perimeter": Counter()}
+            order.append(key)
+            out.append(key)
+        group = groups[key]
+        group["w"] += params["w"]
+        group["nf"] += int(params.get("nf", 1))
+        group["area"][drain] += params["ad"]
+        group["area"][source] += params["as"]
+        group["perimeter"][drain] += params["pd"]
+        group["perimeter"][source] += params["ps"]
+    merged = []
+    for item in out:
+        if not isinstance(item, tuple):
+            merged.append(item)
+            continue
+        model, gate, body, _, length = item
+        group = groups[item]
+        drain, source = group["drain"], group["source"]
+        if drain == source:
+            raise ValueError(f"{group['name']} has its drain on its source")
+        merged.append(f"{group['name']} {drain} {gate} {source} {body} {model} w={group['w']:.6g} l={length:g} "
+                      f"nf={group['nf']} ad={group['area'][drain]:.6g} as={group['area'][source]:.6g} "
+                      f"pd={group['perimeter'][drain]:.6g} ps={group['perimeter'][source]:.6g}")
+    return merged
+
+
 def annotate(text, values, drawn):
     """The netlist with r= on every res_generic_po; the extraction must hold exactly the drawn ones."""
     out, found = [], Counter()
@@ -51,7 +106,7 @@ def annotate(text, values, drawn):
         out.append(" ".join(kept + [f"r={values[key]:.4g}"]))
     if found != drawn:
         raise ValueError(f"the extraction holds res_generic_po {dict(found)}, the layout {dict(drawn)}")
-    return "\n".join(out) + "\n"
+    return "\n".join(merge_fingers(out)) + "\n"
 
 
 def main():
@@ -63,6 +118,7 @@ def main():
     text = annotate(SOURCE.read_text(), values, drawn)
     lines = text.splitlines()
     lines.insert(1, "* every res_generic_po carries its drawn heads (poly to the licon row, licon and mcon) in r")
+    lines.insert(2, "* parallel fingers of a transistor are merged into one device with nf")
     TARGET.write_text("\n".join(lines) + "\n")
     for (w, l), value in sorted(values.items()):
         print(f"res_generic_po w={w:g} l={l:g}: {drawn[(w, l)]} drawn, r={value:.4g}")

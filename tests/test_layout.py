@@ -111,7 +111,7 @@ def test_high_po_needs_a_kit_width():
 
 # contact heads
 
-from annotate import annotate  # noqa: E402
+from annotate import annotate, merge_fingers  # noqa: E402
 from heads import Head, Resistor, body_resistance, find_resistors, head_resistance, schematic_resistance  # noqa: E402
 from heads import unit_resistance  # noqa: E402
 
@@ -194,7 +194,7 @@ EXTRACTED = """* fm_core, extracted by Magic
 X0 A n1 sky130_fd_pr__res_generic_po w=22.5 l=1.6
 X1 n1 B sky130_fd_pr__res_generic_po w=22.5
 + l=1.6
-X2 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
 C0 A VSS 1e-15
 .ends fm_core
 """
@@ -205,7 +205,7 @@ def test_extraction_gets_the_drawn_heads():
     lines = text.splitlines()
     assert lines[2] == "X0 A n1 sky130_fd_pr__res_generic_po w=22.5 l=1.6 r=5.038"
     assert lines[3] == "X1 n1 B sky130_fd_pr__res_generic_po w=22.5 l=1.6 r=5.038"
-    assert "nfet_01v8 w=1 l=0.15" in lines[4] and "r=" not in lines[4]
+    assert "nfet_01v8 w=1 l=0.15 nf=1" in lines[4] and "r=" not in lines[4]
     assert lines[5] == "C0 A VSS 1e-15"
 
 
@@ -218,3 +218,35 @@ def test_extraction_gets_the_drawn_heads():
 def test_extraction_that_disagrees_with_the_layout_raises(text, values, drawn):
     with pytest.raises(ValueError):
         annotate(text, values, drawn)
+
+
+def test_parallel_fingers_merge_with_junctions_on_their_own_nets():
+    fingers = [
+        "X5 d2 gn IFIP VSS sky130_fd_pr__nfet_01v8 ad=0.66 pd=4.33 as=1.24 ps=8.62 w=4 l=0.15",
+        "C1 d2 VSS 1e-15",
+        "X7 IFIP gn d2 VSS sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.7 ps=5 w=4 l=0.15",
+        "X8 IFIN gn d2 VSS sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.7 ps=5 w=4 l=0.15",
+    ]
+    merged = merge_fingers(fingers)
+    assert merged[0] == ("X5 d2 gn IFIP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 "
+                         "ad=1.36 as=1.74 pd=9.33 ps=11.62")
+    assert merged[1] == "C1 d2 VSS 1e-15"
+    assert merged[2].startswith("X8 IFIN gn d2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1")
+    assert len(merged) == 3
+
+
+def test_fingers_of_another_length_stay_apart():
+    fingers = [
+        "X1 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=0.15",
+        "X2 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=0.5",
+    ]
+    assert [line.split()[0] for line in merge_fingers(fingers)] == ["X1", "X2"]
+
+
+@pytest.mark.parametrize("line", [
+    "X1 a g b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+    "X1 a g b VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w= l=0.15",
+])
+def test_finger_without_its_sizes_raises(line):
+    with pytest.raises(ValueError):
+        merge_fingers([line])

@@ -55,6 +55,15 @@ def test_principal_axes_of_known_terms():
     assert angle == pytest.approx(-10.0)
 
 
+def test_mean_and_spread_of_repeats():
+    mean, spread = residue.mean_and_spread([polar(1e-4, 10.0), polar(1e-4, 12.0), polar(1e-4, 8.0)])
+    assert abs(mean) == pytest.approx(1e-4, rel=1e-3)
+    assert math.degrees(cmath.phase(mean)) == pytest.approx(10.0)
+    assert spread == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        residue.mean_and_spread([])
+
+
 def test_central_difference_is_the_change_for_one_sigma():
     assert residue.central_difference(3e-5 + 1e-6j, -1e-5 + 1e-6j) == pytest.approx(2e-5)
 
@@ -115,12 +124,12 @@ XCORE A B VSS core
 def test_perturbed_copy_clones_the_shared_cell_and_fixes_one_draw(tmp_path):
     kit = tmp_path / "models.spice"
     kit.write_text(KIT)
-    copy = residue.perturbed_netlist(NETLIST, TOP, "xcore.x2.xr1", residue.HIGH_PO, [kit], -1)
+    copy = residue.perturbed_netlist(NETLIST, TOP, [("xcore.x2.xr1", residue.HIGH_PO, -1)], [kit])
     lines = copy.splitlines()
     assert "X1 A B VSS leaf" in lines
-    assert "X2 B A VSS leaf_residue" in lines
+    assert "X2 B A VSS leaf_residue0" in lines
     assert "XR1 A B VSS sky130_fd_pr__res_high_po w=1.41 l=4" in lines
-    assert "XR1 A B VSS sky130_fd_pr__res_high_po_residue w=1.41 l=4" in lines
+    assert "XR1 A B VSS sky130_fd_pr__res_high_po_residue0 w=1.41 l=4" in lines
     assert "AGAUSS" not in copy
     assert "sw_mm_sky130_fd_pr__res_high_po*mismatch_factor*(-1.0)/" in copy
     assert "sw_mm_sky130_fd_pr__res_generic_po_head*mismatch_factor*0/" in copy
@@ -130,9 +139,20 @@ def test_perturbed_copy_refuses_a_missing_device_or_draw(tmp_path):
     kit = tmp_path / "models.spice"
     kit.write_text(KIT)
     with pytest.raises(ValueError):
-        residue.perturbed_netlist(NETLIST, TOP, "xcore.x2.xr9", residue.HIGH_PO, [kit])
+        residue.perturbed_netlist(NETLIST, TOP, [("xcore.x2.xr9", residue.HIGH_PO, 1)], [kit])
     with pytest.raises(ValueError):
-        residue.perturbed_netlist(NETLIST, TOP, "xcore.x2.xr1", residue.MIM, [kit])
+        residue.perturbed_netlist(NETLIST, TOP, [("xcore.x2.xr1", residue.MIM, 1)], [kit])
+
+
+def test_two_changes_leave_each_instance_its_own(tmp_path):
+    kit = tmp_path / "models.spice"
+    kit.write_text(KIT)
+    changes = [("xcore.x2.xr1", residue.HIGH_PO, 1), ("xcore.x1.xr1", residue.HIGH_PO_HEAD, 1e-3)]
+    lines = residue.perturbed_netlist(NETLIST, TOP, changes, [kit]).splitlines()
+    assert "X1 A B VSS leaf" in lines
+    assert "X2 B A VSS leaf_residue0" in lines
+    assert lines.count("XR1 A B VSS sky130_fd_pr__res_high_po_residue1 w=1.41 l=4") == 1
+    assert lines.count("XR1 A B VSS sky130_fd_pr__res_high_po_residue0 w=1.41 l=4") == 1
 
 
 def test_continuation_after_a_comment_joins_the_element_line():

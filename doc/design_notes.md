@@ -39,3 +39,27 @@ In the first full signoff run the powerdown testbench stopped at ss with "timest
 ## Trim gain against the draw of samples
 
 In run A the trim raised the median isolation at tt by 15.6 dB and 6 of 11 samples gained 12 dB. Changing the reference switch to an lvt device changed the order of the mismatch draws, and in run B the new 11 samples gave 6.9 dB and 5 of 11, which misses both rows. Four of the new samples start below -93 dB at code zero, and the trimmed values lie between -89 and -107 dB. The floor after trim is set by half an LSB (0.33 sigma) and by a residue term whose phase differs from the trim axis by up to 14 degrees between samples, which a single-axis trim cannot reach. The likely source is threshold mismatch in the quad switches, which shifts the commutation instants and puts a term near quadrature into the residue. The LSB cannot shrink without losing the full scale that the passive corners need, so the fix lies in that second term, for example larger switches, and it is not done yet. Both rows stand in the pending list.
+
+## Isolation testbenches outside the kit's mode
+
+The isolation, median and phase testbenches drove ngspice through libngspice from the project's root, where the .spiceinit that signoff writes for the plain decks is not read, so the kit's models ran without the hspice compatibility mode. A mismatch sample was then another draw, and the mismatch-free circuit read differently: sample 2 at tt gave -100.3 dB at code zero through the session and -77.3 dB in a plain deck of the same text. Every isolation figure of the first cut was void. The session now sends the kit's mode lines and those of the exported .spiceinit before it reads a deck, and refuses a deck whose log does not report the hs a mode. A test runs one mismatch sample both ways and requires the same figure.
+
+## Trim bank far from binary
+
+In 200 mismatch draws of the four T networks (bank testbench, tt), the first bank had a step error of 0.9 LSB rms at the 7-to-8 transition and 34 of 200 draws were not monotonic in both signs. Its segments were 1.75 to 5.9 um2 of res_generic_po, whose mismatch is 12 % over the square root of the area, and each step was the small difference between a segment and its 38 ohm switch, which magnified that mismatch. A second bank with one-piece segments of 17 to 35 um width passed at tt (0.14 LSB) but failed at ss and ff (1.52 and 0.48 LSB on the nominal 7-to-8 step), because the contact heads were 21 to 80 % of the segments and do not follow the poly corner. Every segment is now built from one 22.5 by 1.6 um unit and every switch from one 3.45 um finger, repeated 1, 2, 4 and 8 times, so the ratio of switch to segment (6.65) is the same for every bit and the steps are binary at every corner. The bank testbench gives 0.144 LSB rms at the worst transition and 200 of 200 monotonic draws at tt, ss and ff.
+
+## Contact heads of res_generic_po
+
+The kit's res_generic_po model has no contact resistance, and a capacitance-only extraction shows none either. On the bank units the two heads (about 2.5 ohm each) are more than the body (3.4 ohm), the 50 ohm termination of the second gate needed 11 ohm of heads, and the quad gate resistors 162 ohm. The first drawing from Magic's device generator also left 1.9 um of plain poly between the body and each licon row, which added 92 % to every trim segment. The generator now places the licon row 0.08 um from the body, every res_generic_po in the schematic carries its heads in r, and the extraction that the testbenches simulate gets the drawn heads of each resistor added to its r (layout/annotate.py). layout/heads.py counts the drawn licon and mcon of every head and fails where a resistor is more than 2 % off its schematic value.
+
+## Bottom plates on the gates
+
+In the first extraction of the core, the pair gates carried 122 fF each and the middle node of every T network 30 fF, because the MIM capacitors had their bottom plates, with their capacitance to the substrate, on those nodes. The capacitors are now turned so that the bottom plates sit on the driven pins (RF, TERM, LOP, LON) and on the IF nodes, and both top plates of a T sit on its middle node. The middle node fell to 26 fF, most of it to the LO and IF plates rather than to VSS.
+
+## Conversion gain at ff
+
+The convert testbench at ff (1.98 V, 85 C, low resistors) gave 6.72 dB on the schematic, 0.63 dB of it lost in the followers and 7.35 dB left at the IF nodes, which leaves no margin for the extraction. A load 12 % longer gave 7.55 dB. Widening the pair from 48 to 64 um at the same length and current raised gm/ID and gave 7.74 dB, and with the VRF replica widened to 2.6 um to keep the tail headroom, 7.81 dB at ff and 11.75 dB at ss, with the headroom of tail and pair unchanged. The pair change was kept because it also lowers the pair's threshold mismatch.
+
+## Numerical floor of a mismatch sample
+
+The zero-code residue of one mismatch sample (seed 2, tt, first-cut bank) does not converge with the time step. With Gear integration it read -80.0, -77.3, -78.8, -80.3 and -79.7 dB at maximum steps of 4, 2, 1, 0.5 and 0.25 ps, and -82.8 dB with trapezoidal integration at 0.5 ps. The phasors scatter by about 2.5e-5 of the LO (-92 dB) around their mean, and the scatter does not shrink with the step. With the bank switches removed from the deck, the 1 ps and 2 ps results differ by only 6e-6. The switches of the banks are the source. Their drain-source voltage passes through zero twice in every LO period, and the likely mechanism is the model's exchange of source and drain at that point with unequal charges (the kit's nfet uses capmod 2 with xpart 0), which would inject a charge at each crossing that does not shrink with the step. In the mismatch-free circuit the four T networks make the same error and it cancels (floor near -110 dB), but in a mismatch sample it does not. No circuit change removes it, because every switch that carries the LO current crosses zero. Trimmed isolation figures near or below -92 dB are therefore at the numerical floor of the simulation, and the testbenches keep the 2 ps step, which is no less accurate than a finer one.

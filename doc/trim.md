@@ -2,56 +2,92 @@
 
 ## Network
 
-The residue that the quad leaves at the LO frequency is the DC imbalance of the two pair currents, commutated at the LO rate. It is a current into the IF nodes in phase with the switching, so it is cancelled by an in-phase current and not by a plain capacitor, whose current would be in quadrature. Each of the four T networks (fm_trim) couples an LO pin to an IF node through C1 and C2 of 100 fF each, with the middle node shunted to VSS by a resistance R. With the IF node near AC ground, the injected current is
+The residue that the quad leaves at the LO frequency is mostly the DC imbalance of the two pair currents, commutated at the LO rate. It is a current into the IF nodes in phase with the switching, so it is cancelled by an in-phase current and not by a plain capacitor, whose current would be in quadrature. Each of the four T networks (fm_trim) couples an LO pin to an IF node through C1 and C2, with the middle node (MID) shunted to VSS by a resistance R. With the IF node near AC ground, the injected current is
 
     I = -w^2 C1 C2 R V_LO / (1 + j w R (C1 + C2 + Cp))
 
 so it is in phase with V_LO (or opposite), grows with R, and lags by about w R (C1 + C2 + Cp), where Cp is the string's own node capacitance.
 
-The cross pair (LOP to IFIN, LON to IFIP) and the straight pair (LOP to IFIP, LON to IFIN) inject opposite differential currents, so TRIM4 selects the sign. The idle pair stays at code zero, where it injects exactly what the active pair injects at code zero, so the zero-magnitude code injects nothing differentially.
+The cross pair (LOP to IFIN, LON to IFIP) and the straight pair (LOP to IFIP, LON to IFIN) inject opposite differential currents, so TRIM4 selects the sign. The idle pair stays at code zero, where it injects what the active pair injects at code zero, so the zero-magnitude code injects nothing differentially.
 
-R is a string of four res_generic_po segments from MID to VSS, each bypassed by a 20 um nfet that conducts while its bit is 0. A bypass switch is about 38 ohm, so a segment cannot be chosen as its binary weight alone. Each segment is solved so that opening its switch adds exactly its binary step of 1.4 ohm, which gives r = x/2 + sqrt(x^2/4 + x ron) for a step x. The string's resistance at code zero, about 45 ohm, is mostly the switches, and it sets most of the lag, so the lag changes little with code. The MSB sits next to MID because the channel capacitance of the conducting switches shunts every segment below them and adds lag to the low segments.
+C1 and C2 are 7.17 um square MIM capacitors (about 107 fF). Both top plates sit on MID, so that the bottom plates and their capacitance to the substrate load the driven LO and IF nodes instead of the string.
 
-| Bit | Segment | res_generic_po | Step |
-|---|---|---|---|
-| 3 | MID to N1 | w = 1.75 um, l = 1 um, 27.5 ohm | 11.2 ohm |
-| 2 | N1 to N2 | w = 2.7 um, l = 1 um, 17.9 ohm | 5.6 ohm |
-| 1 | N2 to N3 | w = 4 um, l = 1 um, 12.1 ohm | 2.8 ohm |
-| 0 | N3 to VSS | w = 5.9 um, l = 1 um, 8.2 ohm | 1.4 ohm |
+## Bank
 
-Contact resistance is not in these values and must be checked by hand on the drawn segments, because a capacitance-only extraction does not show it.
+R is a string of four res_generic_po segments from MID to VSS, the MSB next to MID, each bypassed by an nfet that conducts while its bit is 0. Every segment is built from one unit, a 22.5 by 1.6 um res_generic_po with a row of licon at each end, and every switch from one 3.45 um finger at minimum length. Segment k holds 2^k units (the LSB two units side by side) and its switch 2^k fingers, so every switch is 6.65 times its segment. A step is then r/7.65 for every bit, and it stays binary when the switches and the poly move apart over the corners.
 
-The residue lags the LO by the quad's commutation delay, which a 840 ohm res_generic_po in series with each pair of quad gates sets to about the injection's lag.
+| Bit | Segment | Units | R with heads | Switch | ron | Step |
+|---|---|---|---|---|---|---|
+| 3 | MID to N1 | 4 in series | 33.9 ohm | 3.45 um, 1 finger | 222 ohm | 4.4 ohm |
+| 2 | N1 to N2 | 2 in series | 17.0 ohm | 6.9 um, 2 fingers | 111 ohm | 2.2 ohm |
+| 1 | N2 to N3 | 1 | 8.47 ohm | 13.8 um, 4 fingers | 55 ohm | 1.1 ohm |
+| 0 | N3 to VSS | 2 side by side | 4.24 ohm | 27.6 um, 8 fingers | 28 ohm | 0.55 ohm |
 
-## Phase and range at typical
+The string is 54 ohm at code zero. The bank testbench (benches/bank.py) runs the four T networks alone in an AC analysis at 2.41 GHz, the IF nodes held at AC ground, for every signed code, in 200 mismatch draws. A step is taken along each draw's own full-scale axis and counted in that draw's LSB.
 
-The table gives the change of the output feedthrough (IFP - IFN over LOP - LON) from code zero for each signed code, from the trimpath testbench on the mismatch-free circuit at tt, 1.8 V and 27 C (run C in the README). The residue axis is the mean phase, folded to -90..90 degrees, of the samples at tt whose residue at code zero is large enough for the pair mismatch to dominate. In run B that is the five samples above -85 dB, with an axis of 13.9 degrees (spread 4.8 to 22.4). In run A, with another draw of samples, the five above -80 dB gave 8.8 degrees (spread 5.7 to 13.9).
-
-| Code | Change | Angle (deg) | From the axis of run B (deg) | From the axis of run A (deg) |
+| Figure | First bank | tt | ss | ff |
 |---|---|---|---|---|
-| +1 | 4.54e-5 | -176.8 | -10.7 | -5.6 |
-| -1 | 4.48e-5 | 3.6 | -10.4 | -5.2 |
-| +2 | 9.41e-5 | -173.0 | -6.9 | -1.8 |
-| -2 | 9.33e-5 | 6.5 | -7.4 | -2.3 |
-| +4 | 1.89e-4 | -170.4 | -4.3 | 0.8 |
-| -4 | 1.87e-4 | 9.5 | -4.4 | 0.7 |
-| +8 | 3.90e-4 | -167.9 | -1.8 | 3.4 |
-| -8 | 3.88e-4 | 12.2 | -1.7 | 3.4 |
-| +15 | 7.22e-4 | -170.2 | -4.1 | 1.0 |
-| -15 | 7.11e-4 | 9.7 | -4.2 | 0.9 |
+| Worst step error, LSB rms (7 to 8) | 0.902 | 0.144 | 0.146 | 0.144 |
+| Monotonic draws of 200, both signs | 166 | 200 | 200 | 200 |
+| Code-zero offset, LSB rms | 0.745 | 0.606 | 0.601 | 0.588 |
+| Largest phase from code 15, degrees | 3.33 | 1.12 | 1.23 | 1.02 |
 
-The matching rule of the design review (finding R4) asks for the injection within 5 degrees of the residue over magnitudes 1 to 8 and within 10 degrees at full scale. Full scale meets it against either axis. Over magnitudes 1 to 8 it is met at 4 and 8 against both, but codes 1 and 2 miss against the axis of run B (by up to 5.7 degrees) and code 1 misses against that of run A (by 0.6 degree). The residue's own axis moves by 5 degrees between the two draws and spreads by up to 18 degrees between samples, so the rule is not met in a way that holds for every draw.
+These runs were made with 100 fF capacitors, before the full scale was set (below). The steps are ratios of units and switches, so the capacitor size does not enter them. The bank testbench holds MID at a DC current of 1 pA in each direction and averages the two, because at exactly 0 V the sign of a femtovolt decides which terminal the kit's model takes as the source, and its gate capacitances differ between the two.
 
-The rms of the untrimmed residue over the 11 samples at tt is 1.37e-4 of the LO (-77.3 dB) in run A, so full scale is 5.3 sigma and the LSB is 0.33 sigma. The step grows by about 8 % from code 1 to code 8 (4.54e-5 a code at 1, 4.87e-5 at 8), which the neighbour check of the procedure absorbs. Full scale against the passive corners (finding R9) is not simulated yet.
+## Contact heads (R12)
 
-| Attempt | Change | Result |
-|---|---|---|
-| 1 | 50 fF capacitors, 5 to 40 ohm segments with the LSB next to MID | full scale 1.7 sigma, steps far from binary, angle over codes spread by 60 degrees |
-| 2 | 100 fF capacitors, segments solved against the switch, MSB next to MID | full scale 4.3 sigma, angle within 6 degrees over codes, residue 21 degrees ahead of the injection |
-| 3 | 610 ohm, then 840 ohm in series with the quad gates | residue axis moved to within a few degrees of the injection's, as in the table above |
+The kit's res_generic_po model has no contact resistance, and a capacitance-only extraction has none either, but on a 1.6 um unit the two heads are more than the body. Every res_generic_po in the schematic therefore carries its two heads in r, and layout/heads.py checks each drawn resistor against it. It counts the licon and mcon over each head in the GDS and adds the poly between the body and the licon row, the licon at 145 ohm and the mcon at 9.3 ohm each (the kit's combined model parameters), and the body at 48.2 ohm per square with the width reduced by 0.056 um. The extraction that the testbenches simulate gets the same heads added to the r of each resistor (layout/annotate.py).
+
+| Resistor | w, l (um) | licon and mcon a head | Head (ohm) | Body (ohm) | Drawn total (ohm) | Schematic (ohm) |
+|---|---|---|---|---|---|---|
+| second-gate termination | 10, 8.31 | 29, 27 | 5.73 | 40.28 | 51.74 | 51.74 |
+| quad gate resistors | 1, 18 | 2, 2 | 81.23 | 919.07 | 1081.54 | 1081.57 |
+| bank bit 0 | 45, 1.6 | 66, 62 | 2.52 | 1.72 | 4.24 | 4.24 |
+| bank bit 1 | 22.5, 1.6 | 66, 62 | 2.52 | 3.44 | 8.47 | 8.47 |
+| bank bit 2 | 22.5, 3.2 | 66, 62 | 2.52 | 6.87 | 16.95 | 16.95 |
+| bank bit 3 | 22.5, 6.4 | 66, 62 | 2.52 | 13.74 | 33.89 | 33.89 |
+
+The heads are entered at their typical value. The kit's licon resistance rises to 229 ohm at its high resistor corner, which the model cannot follow, so the bank's full scale at ss is somewhat higher in silicon than simulated.
+
+## Residue and range
+
+The figures below come from the isolation, trimstats and trimpath testbenches on the extracted core, with the names of the runs in the README.
+
+RESIDUE_TABLE
+
+The trim axis is the direction of the full-scale injection. The residue's principal axis is taken from the 96 zero-code samples, and the minor axis is its rms across that axis.
+
+## Decomposition
+
+The residue testbench (benches/residue.py, `make residue`) runs the mismatch-free schematic at tt, 1.8 V and 27 C, code zero, once nominal and then once for each mismatch source with that source alone at plus and at minus one sigma, using the kit's own sigma. Each term is half the difference of the two runs. It runs on the schematic because it finds the devices by their schematic names.
+
+| Term | Devices | Magnitude (dB) | From the trim axis (degrees) |
+|---|---|---|---|
+| pair threshold | 2 | -84.9 | +3.1 |
+| quad switch 1 threshold | 1 | -102.2 | 10.7 |
+| quad switch 2 threshold | 1 | -111.7 | 55.6 |
+| quad switch 3 threshold | 1 | -105.5 | 86.1 |
+| quad switch 4 threshold | 1 | -105.9 | 12.4 |
+| bank bit 3 segment | 4 | -104.7 | -17.4 |
+| bank bit 2 segment | 4 | -107.6 | -23.0 |
+| bank bit 1 segment | 4 | -109.8 | -17.6 |
+| bank bit 0 segment | 4 | -118.4 | -26.9 |
+| follower threshold | 2 | -109.5 | 30.8 |
+| load resistor heads | 2 | -112.2 | 29.0 |
+| second-gate termination | 1 | -117.7 | -15.0 |
+
+Every other term (trim capacitors and switches, load bodies and capacitors, the coupling capacitors, gate bias resistors, the LO coupling capacitors and resistors, and the follower sinks) is below -119 dB. The power sum is -81.7 dB along the trim axis and -100.2 dB across it (a ratio of 0.11), against -80.3 dB and -94.9 dB in 96 samples of the circuit before the pair was widened. Along the axis the terms account for the samples within 1.5 dB. Across it they account for about half the sampled power.
+
+The quad switch terms are the least certain. A single switch at one sigma moves by about 1.4e-5 of the LO between 40 and 80 ns of one run, and a plus and a minus offset leave residues of the same sign, so part of their effect is of even order and a linear term does not represent it. The bank segments lie 17 to 27 degrees off the axis because a small change of the standing resistance acts along the local slope of the injection against R and not along the full-scale chord. Larger quad switches (24 um by 0.2 um, 35 % less threshold sigma) are the next step against the across-axis part, at the cost of twice the gate capacitance and a new gate resistor. They are not tried yet.
+
+The kit draws only a threshold offset for nfet_01v8, scaled by the total width, the length and mult, so the oxide and voff terms that were planned do not exist in its models.
+
+## Numerical floor
+
+The transient that measures the residue does not converge with the time step at the level of the trimmed residue. One mismatch sample of the first cut read -80.0, -77.3, -78.8, -80.3 and -79.7 dB at maximum steps of 4, 2, 1, 0.5 and 0.25 ps, and the code-8 injection of the mismatch-free extracted core read between 1.5e-4 and 3.4e-4 of the LO at steps between 1 and 4 ps. An AC analysis of the same injection with the quad at rest gives 2.2e-4. Within one run the steady state is stable to 2 % from 34 to 40 ns, and neither a tighter reltol (1e-6), nor a step that divides the LO half period exactly, nor replacing the bank switches by resistors removed the scatter. The isolation testbenches keep Gear integration with a 4 ps step, which keeps the mismatch-free floor near -108 dB and resolves the injection smoothly over the codes, and take each figure as it reads there. The trimmed figures below about -90 dB and the angles of single codes should be read with this in mind.
 
 ## Procedure
 
 The production procedure is fatmixer/trim.py, and the isolation testbench runs the same code. It works in signed magnitude from -15 to +15 and maps to TRIM4..TRIM0 only at the pins (positive codes set TRIM4). With RF off it measures the complex feedthrough at codes 0, +15 and -15. Each measurement is a single-bin DFT of IFP - IFN and of LOP - LON at f_LO over the last 24 whole LO periods of the record, and the feedthrough is their ratio. The procedure then interpolates linearly on each side to the real code that minimises the magnitude of the interpolated feedthrough, keeps the side with the smaller prediction, rounds it, measures that code and its two neighbours, and keeps the best. It takes at most six measurements. The code is found at 1.8 V and 27 C and then held.
 
-In the isolation testbench each measurement is a 40 ns transient in one ngspice session a sample, with alterparam and reset between codes and supplies, which keep the sample's mismatch draw. Gear integration is used because trapezoidal ringing moved a residue of this size by about 1 dB between windows.
+In the isolation testbench each measurement is a 40 ns transient in one ngspice session a sample, with alterparam and reset between codes and supplies, which keep the sample's mismatch draw. The session sends the kit's compatibility lines before it reads the deck, so that its samples are those of the plain decks.
