@@ -16,9 +16,9 @@ XR1 VRF G1 VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
 * second gate sees the rf source impedance, so the 2 f_LO ripple from both Cgd is equal on both gates
 XC2 G2 TERM sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XR2 VRF G2 VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
-* 50 ohm at -7 C, 51.5 ohm at 27 C, so the gates differ least at the cold and hot ends of the range
+* 50.2 ohm at 27 C, which splits the tempco error between the cold and the hot ends
 * r is the two contact heads, 29 licon a side, which the kit's model leaves out
-XR3 TERM VSS sky130_fd_pr__res_generic_po w=10 l=8.31 r=11.46
+XR3 TERM VSS sky130_fd_pr__res_generic_po w=10 l=8 r=11.46
 
 * power-down clamps
 XM4 TAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

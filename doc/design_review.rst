@@ -80,8 +80,9 @@ was measured on that circuit.
        injection moves with the passive corners while the residue does not.
      - minor
      - Full scale is 4 sigma at typical with an LSB of a fifteenth of it. Full scale stays above 3 sigma
-       at ff and the LSB under 0.5 sigma at ss.
-     - trimpath bench at ss and ff, recorded when corners are closed
+       at ff and the LSB under 0.5 sigma at ss. Revised by F2: full scale is near 3 sigma at typical,
+       so that the LSB is near 0.2 sigma, and a 3.5 sigma residue must still hold under -78 dB at ff.
+     - trimpath at tt, ss and ff, full scale and LSB in sigma recorded in doc/trim.md
    * - R10
      - Neighbours taken in raw 5-bit order cross the sign boundary.
      - minor
@@ -98,7 +99,8 @@ was measured on that circuit.
        and its contacts.
      - minor
      - Each segment's resistance, contacts included, is checked by hand when the core is drawn.
-     - hand check recorded with the layout
+     - ``make heads`` in CI: the drawn licon and mcon of every res_generic_po against its schematic
+       value, table in doc/trim.md
    * - S1
      - trim_hit counts samples that each gain 12 dB, which is the median of the gains, not the gain of
        the median. Three samples going from -76 to -90 dB, five from -82 to -90 dB and three from -88 to
@@ -124,13 +126,14 @@ was measured on that circuit.
      - serious
      - Full scale is set near 2.5 to 3 sigma at typical with sigma taken from 96 samples, so the LSB is
        near 0.2 sigma.
-     - trimstats with 96 samples at code zero (residue_major_db) beside trimpath at tt, ss and ff
+     - ``make trimsets`` (96 samples at tt, residue_major_db) beside trimpath at tt, ss and ff
    * - F3
      - The principal axis of the sampled residue lay 5.6 degrees from the injection's axis.
      - serious
      - The quad gate resistance, which sets the commutation delay, is tuned so that the residue's axis
-       meets the injection's.
-     - trimpath at tt beside the residue axis of the 96-sample run
+       meets the injection's. The angle is only partly resolved, because the transient that measures
+       it does not converge with the time step at that level (pending item iso-numerics).
+     - trimpath at tt beside the residue axis of ``make trimsets``
    * - F4
      - In 200 draws of the four T networks the step error was 0.9 LSB rms at the 7-to-8 transition
        and 10 % of the banks were not monotonic, from res_generic_po mismatch on segments of 1.75 to
@@ -143,9 +146,10 @@ was measured on that circuit.
      - The residue's minor axis was 0.16 of its major axis, a term that a single-axis trim cannot
        reach, from a source not known.
      - serious
-     - A sensitivity testbench gives the phasor of every mismatch term for one sigma of its source,
-       and the largest term off the trim axis is reduced.
-     - residue testbench at tt beside the 96-sample run
+     - A sensitivity testbench gives the phasor of every mismatch term for one sigma of its source.
+       The largest terms off the axis are the quad switch thresholds and the bank segments. Larger quad
+       switches are the next step and are not tried yet (pending item residue-minor-axis).
+     - residue testbench at tt (``make residue``) beside ``make trimsets``
    * - F6
      - Conversion gain at ff was 6.72 dB on the schematic, 0.72 dB over the limit before extraction.
      - serious

@@ -1,6 +1,6 @@
 # fatmixer
 
-fatmixer is a 2.4 GHz double-balanced active down-conversion mixer for the receive path of a low-power radio, built as a hard macro on SKY130 (sky130A). A single-ended RF input drives an nfet differential pair whose second gate is terminated like the RF source. A Gilbert quad driven by an AC-coupled LO commutates the pair's currents into res_high_po loads, and a differential source follower drives the IF pins. The IF drives a sampled filter that folds LO residue, so the residue that the quad leaves at the LO frequency is cancelled by four capacitor T networks. Each T couples an LO pin to an IF node through two 100 fF MIM capacitors, and its middle node is shunted to VSS by a binary string of res_generic_po segments bypassed by nfets. The shunt turns the injected current from quadrature to in phase with the switched residue. A 5-bit sign-and-magnitude code selects the cross or the straight pair and sets its shunt resistance. The production trim (fatmixer/trim.py) finds that code at 1.8 V and 27 C, and the code is then held over supply and temperature.
+fatmixer is a 2.4 GHz double-balanced active down-conversion mixer for the receive path of a low-power radio, built as a hard macro on SKY130 (sky130A). A single-ended RF input drives an nfet differential pair whose second gate is terminated like the RF source. A Gilbert quad driven by an AC-coupled LO commutates the pair's currents into res_high_po loads, and a differential source follower drives the IF pins. The IF drives a sampled filter that folds LO residue, so the residue that the quad leaves at the LO frequency is cancelled by four capacitor T networks. Each T couples an LO pin to an IF node through two 107 fF MIM capacitors, and its middle node is shunted to VSS by a binary string of res_generic_po units bypassed by nfets. The shunt turns the injected current from quadrature to in phase with the switched residue. A 5-bit sign-and-magnitude code selects the cross or the straight pair and sets its shunt resistance. The production trim (fatmixer/trim.py) finds that code at 1.8 V and 27 C, and the code is then held over supply and temperature.
 
 ```
             VDD

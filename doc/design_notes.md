@@ -62,4 +62,12 @@ The convert testbench at ff (1.98 V, 85 C, low resistors) gave 6.72 dB on the sc
 
 ## Numerical floor of a mismatch sample
 
-The zero-code residue of one mismatch sample (seed 2, tt, first-cut bank) does not converge with the time step. With Gear integration it read -80.0, -77.3, -78.8, -80.3 and -79.7 dB at maximum steps of 4, 2, 1, 0.5 and 0.25 ps, and -82.8 dB with trapezoidal integration at 0.5 ps. The phasors scatter by about 2.5e-5 of the LO (-92 dB) around their mean, and the scatter does not shrink with the step. With the bank switches removed from the deck, the 1 ps and 2 ps results differ by only 6e-6. The switches of the banks are the source. Their drain-source voltage passes through zero twice in every LO period, and the likely mechanism is the model's exchange of source and drain at that point with unequal charges (the kit's nfet uses capmod 2 with xpart 0), which would inject a charge at each crossing that does not shrink with the step. In the mismatch-free circuit the four T networks make the same error and it cancels (floor near -110 dB), but in a mismatch sample it does not. No circuit change removes it, because every switch that carries the LO current crosses zero. Trimmed isolation figures near or below -92 dB are therefore at the numerical floor of the simulation, and the testbenches keep the 2 ps step, which is no less accurate than a finer one.
+The zero-code residue of one mismatch sample (seed 2, tt, first-cut bank) does not converge with the time step. With Gear integration it read -80.0, -77.3, -78.8, -80.3 and -79.7 dB at maximum steps of 4, 2, 1, 0.5 and 0.25 ps, and -82.8 dB with trapezoidal integration at 0.5 ps. The phasors scatter by about 2.5e-5 of the LO (-92 dB) around their mean, and the scatter does not shrink with the step. With the bank switches removed from the deck, the 1 ps and 2 ps results differ by only 6e-6. The switches of the banks are the source. Their drain-source voltage passes through zero twice in every LO period, and the likely mechanism is the model's exchange of source and drain at that point with unequal charges (the kit's nfet uses capmod 2 with xpart 0), which would inject a charge at each crossing that does not shrink with the step. In the mismatch-free circuit the four T networks make the same error and it cancels (floor near -110 dB), but in a mismatch sample it does not. No circuit change removes it, because every switch that carries the LO current crosses zero. On the extracted core the code-8 injection of the mismatch-free circuit read between 1.5e-4 and 3.4e-4 of the LO at steps between 1 and 4 ps, against 2.2e-4 in an AC analysis with the quad at rest, and neither reltol 1e-6, nor a step that divides the LO half period exactly, nor the bank switches replaced by resistors removed the scatter, so the switches are not its only source. Trimmed isolation figures near or below -92 dB are therefore at the numerical floor of the simulation. The isolation testbenches now use a 4 ps step, which is no less accurate than a finer one, gives the smoothest injection against code of the steps tried, and halves the run time.
+
+## Termination against temperature
+
+In the isolation testbench on the extracted core without mismatch, the held values at 1.98 V reached -98.5 dB at -40 C and -99.3 dB at 85 C, against -110 dB at the trim point, with 2 and 4 ps steps alike. The second gate's res_generic_po termination moves by about 11 % over the temperature range while the RF source's 50 ohm does not, and the 2 f_LO ripple of the quad source nodes, returned through the Cgd of the wider pair, then differs between the gates. A termination of 51.5 ohm at 27 C, meant to err equally at both ends, gave -103.4 dB cold and -95.6 dB hot at 1.98 V, which shows about 2e-6 of the LO for each percent of error at either end. The termination is now 50.2 ohm at 27 C. With a res_generic_po alone the two ends cannot both be held under -100 dB, so the floor row stays open until the termination's temperature coefficient is cancelled or the ripple's path is reduced.
+
+## Run time of the extracted core
+
+Magic extracts every drawn finger as its own transistor, so the first extracted core held 175 transistors against 36 in the schematic, and a 40 ns isolation run took 2.2 times as long. The annotated extraction now merges parallel fingers of one transistor into one device with nf, summing each junction on its own net. A merged device draws one mismatch sample over its whole area, which is what the sum of its fingers draws, and LVS merges the same fingers. Its runs take about as long as the schematic's.

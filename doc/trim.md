@@ -40,7 +40,7 @@ The kit's res_generic_po model has no contact resistance, and a capacitance-only
 
 | Resistor | w, l (um) | licon and mcon a head | Head (ohm) | Body (ohm) | Drawn total (ohm) | Schematic (ohm) |
 |---|---|---|---|---|---|---|
-| second-gate termination | 10, 8.31 | 29, 27 | 5.73 | 40.28 | 51.74 | 51.74 |
+| second-gate termination | 10, 8 | 29, 27 | 5.73 | 38.78 | 50.24 | 50.24 |
 | quad gate resistors | 1, 18 | 2, 2 | 81.23 | 919.07 | 1081.54 | 1081.57 |
 | bank bit 0 | 45, 1.6 | 66, 62 | 2.52 | 1.72 | 4.24 | 4.24 |
 | bank bit 1 | 22.5, 1.6 | 66, 62 | 2.52 | 3.44 | 8.47 | 8.47 |
@@ -53,7 +53,16 @@ The heads are entered at their typical value. The kit's licon resistance rises t
 
 The figures below come from the isolation, trimstats and trimpath testbenches on the extracted core, with the names of the runs in the README.
 
-RESIDUE_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Full-scale injection (code 15), of the LO | 2.46e-4 | 2.72e-4 | 2.25e-4 |
+| Full scale in sigma of the tt residue | 2.84 | 3.14 | 2.59 |
+| LSB in sigma of the tt residue | 0.19 | 0.21 | 0.17 |
+| Injection angle, codes 1 to 15 (degrees) | -178.1 to -170.5 | -173.4 to -169.0 | -176.4 to -173.3 |
+
+Over 96 samples at tt (seeds 1 to 96, `make trimsets`, run D in the README) the zero-code residue has an rms of -81.2 dB (8.67e-5 of the LO) along its principal axis, which lies at -167.9 degrees, and 0.168 of that across it, with a median magnitude of -84.2 dB. The full-scale injection at tt lies at -175.5 degrees, 7.6 degrees from that axis, against an aim of 2 degrees. The same run trims every sample with the production procedure. The median isolation improves by 16.8 dB over the 96 samples, and over 10,000 random sets of 11 samples the median gain is 16.8 dB at the median and 11.6 dB at the tenth percentile, with 88 % of the sets at 12 dB or more against an aim of 95 %. The injection angles were measured with trimpath on the mismatch-free extracted core at 1.8 V and 27 C (run C in the README), and the sigma is that of the 96 samples.
+
+A sample beyond full scale is left partly trimmed. At ff, where the injection is smallest, full scale is 2.59 sigma, so a residue of 3.5 sigma would be left near 0.9 sigma, about -82 dB before the drift of the held code. This is an estimate from these figures; the isolation testbench has not been run on such a residue.
 
 The trim axis is the direction of the full-scale injection. The residue's principal axis is taken from the 96 zero-code samples, and the minor axis is its rms across that axis.
 
@@ -84,7 +93,7 @@ The kit draws only a threshold offset for nfet_01v8, scaled by the total width, 
 
 ## Numerical floor
 
-The transient that measures the residue does not converge with the time step at the level of the trimmed residue. One mismatch sample of the first cut read -80.0, -77.3, -78.8, -80.3 and -79.7 dB at maximum steps of 4, 2, 1, 0.5 and 0.25 ps, and the code-8 injection of the mismatch-free extracted core read between 1.5e-4 and 3.4e-4 of the LO at steps between 1 and 4 ps. An AC analysis of the same injection with the quad at rest gives 2.2e-4. Within one run the steady state is stable to 2 % from 34 to 40 ns, and neither a tighter reltol (1e-6), nor a step that divides the LO half period exactly, nor replacing the bank switches by resistors removed the scatter. The isolation testbenches keep Gear integration with a 4 ps step, which keeps the mismatch-free floor near -108 dB and resolves the injection smoothly over the codes, and take each figure as it reads there. The trimmed figures below about -90 dB and the angles of single codes should be read with this in mind.
+The transient that measures the residue does not converge with the time step at the level of the trimmed residue. One mismatch sample of the first cut read -80.0, -77.3, -78.8, -80.3 and -79.7 dB at maximum steps of 4, 2, 1, 0.5 and 0.25 ps, and the code-8 injection of the mismatch-free extracted core read between 1.5e-4 and 3.4e-4 of the LO at steps between 1 and 4 ps. An AC analysis of the same injection with the quad at rest gives 2.2e-4. Within one run the steady state is stable to 2 % from 34 to 40 ns, and neither a tighter reltol (1e-6), nor a step that divides the LO half period exactly, nor replacing the bank switches by resistors removed the scatter. The isolation testbenches use Gear integration with a 4 ps step, which keeps the mismatch-free floor near -108 dB at the trim point and gives injection angles within 8 degrees over the codes, and take each figure as it reads there. The trimmed figures below about -90 dB and the angles of single codes should be read with this in mind.
 
 ## Procedure
 
