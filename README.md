@@ -34,51 +34,76 @@ fatmixer is a 2.4 GHz double-balanced active down-conversion mixer for the recei
 
 ## Results
 
-Every figure below comes from the schematic (S), simulated with junction areas and estimated wire loads. No core is drawn yet, so none comes from an extracted layout (E), and the model (M) is not built. Each figure names the run that made it.
+Every figure below names the run that made it and whether it comes from the extracted core (E), the schematic (S) or the model (M). The whole-circuit testbenches simulate the drawn core extracted (capacitance only, with the drawn contact heads) and the bias, buffer and decoder from their schematics, so a figure marked E is the whole circuit with the core extracted. The model is not built yet.
 
 | Run | What was run | Commit |
 |---|---|---|
-| A | `signoff run signoff/fatmixer.toml`, every row at tt, ss and ff | 28206c1 |
-| B | `signoff run signoff/fatmixer.toml`, every row at tt, ss and ff | cf909c8 |
-| C | `make trimpath` at tt with the residue axis of run B | cf909c8 |
-
-Run A had the earlier reference switch, which starved the bias at ss, and a different draw of mismatch samples. Its figures at tt stand only where they are named below.
+| C | trimpath at tt, ss and ff, mismatch-free, 4 ps step, on the working tree before 4378f98, whose bank heads were 1.6 % lower than now | bed1f7b and later |
+| D | `make trimsets`: the trim search on 96 samples at tt (seeds 1 to 96) | 5241569 |
+| E | `bash .ci/run` on a fresh clone, with an empty HOME, no standard input and a read-only copy of shared/ beside it: `signoff run` on signoff/core.toml and signoff/fatmixer.toml | 5241569 |
+| F | `make crossings`: convert, powerdown and wakeup at the six crossings of sweeps/crossings.toml | 5241569 |
 
 | Row | Limit | Figure | Where | From | Run | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain (cg) | at least 6 dB | 6.72 dB (8.95 at tt, 10.89 at ss) | ff | S | B | met |
-| Isolation, trimmed at 1.8 V and 27 C and held (iso) | at most -75 dB | -82.5 dB, worst of 165 held values | ss, sample 3 | S | B | met |
-| Samples gaining 12 dB by trim (trim_gain) | at least 0.5 | 0.45 (0.55 in run A) | tt | S | B | missed, pending |
-| Median isolation at code zero less median after trim (trim_median) | at least 12 dB | 6.9 dB (15.6 dB in run A) | tt | S | B | missed, pending |
-| Isolation of the mismatch-free circuit (iso_floor) | at most -100 dB | -105.9 dB | tt, held at 1.98 V and 85 C | S | B | met |
+| Conversion gain (cg) | at least 6 dB | 6.97 dB (9.22 at tt, 11.17 at ss) | ff | E | E | met |
+| Isolation, trimmed at 1.8 V and 27 C and held (iso) | at most -75 dB | -80.7 dB, worst of 165 held values | tt, sample 10 | E | E | met |
+| Samples gaining 12 dB by trim (trim_gain) | at least 0.5 | 0.82 | tt | E | E | met |
+| Median isolation at code zero less median after trim (trim_median) | at least 12 dB | 21.4 dB | tt | E | E | met |
+| Isolation of the mismatch-free circuit (iso_floor) | at most -100 dB | -98.6 dB | tt, held at 1.98 V and -40 C | E | E | missed, pending |
 | Two-tone IIP3 (iip3) | at least -10 dBm | not built | | M | | pending |
-| Supply power (power) | at most 5 mW | 2.69 mW | tt | S | B | met |
-| Power-down current with the LO applied (pd_current) | at most 2 uA | 0.012 uA | ff, 85 C, 1.98 V | S | B | met |
-| Floating nodes in power-down (pd_float) | 0 | 0 | tt, ss, ff | S | B | met |
-| Wake-up to within 1 dB (wakeup) | at most 1 us | 0.36 us | ss | S | B | met |
+| Supply power (power) | at most 5 mW | 2.69 mW | tt | E | E | met |
+| Power-down current with the LO applied (pd_current) | at most 2 uA | 0.012 uA | ff, 85 C, 1.98 V | E | E | met |
+| Floating nodes in power-down (pd_float) | 0 | 0 | tt, ss, ff | E | E | met |
+| Wake-up to within 1 dB (wakeup) | at most 1 us | 0.36 us | ss | E | E | met |
 | DSB noise figure (nf, stretch) | at most 16 dB | not built | | M | | pending |
-| Conversion at tt with both pairs at full scale (function_tt) | at least 6 dB | 8.94 dB | tt, code 15 | S | B | met |
-| Conversion at every corner with both pairs at full scale (function) | at least 6 dB | 6.72 dB | ff, code 15 | S | B | met |
+| Conversion at tt with both pairs at full scale (function_tt) | at least 6 dB | 9.21 dB | tt, code 31 | E | E | met |
+| Conversion at every corner with both pairs at full scale (function) | at least 6 dB | 6.96 dB | ff, code 31 | E | E | met |
 | Model against transistors (model_agreement) | at most 0.5 dB | not built | | M | | pending |
 | Logic testbench, reset test and flow | 0 failures, 0 unknown, slack at least 0, 0 violations | not built | | | | pending |
+| Drawn core: DRC, LVS, LO-to-IF coupling asymmetry | 0 errors, match, at most 0.05 fF | 0, match, 0.037 fF | ss | E | E | met |
 
-Headroom from the convert testbench in run B (minimum over the last 100 ns of tail and pair drain-source voltage, mean quad source and IF levels):
+Headroom and power from the convert testbench in run E (minimum over the last 100 ns of tail and pair drain-source voltage, mean quad source and IF levels):
 
 | Corner | Tail Vds | Pair Vds, least | Quad source | IF, internal | IF pins | Power |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 229 mV | 229 mV | 612 mV | 1227 mV | 578 mV | 2.69 mW |
-| ss, 1.62 V, -40 C | 225 mV | 194 mV | 573 mV | 971 mV | 284 mV | 2.32 mW |
-| ff, 1.98 V, 85 C | 221 mV | 248 mV | 622 mV | 1461 mV | 847 mV | 3.04 mW |
+| tt, 1.8 V, 27 C | 229 mV | 232 mV | 591 mV | 1226 mV | 578 mV | 2.69 mW |
+| ss, 1.62 V, -40 C | 226 mV | 197 mV | 552 mV | 971 mV | 283 mV | 2.32 mW |
+| ff, 1.98 V, 85 C | 222 mV | 250 mV | 602 mV | 1460 mV | 846 mV | 3.04 mW |
 
-Isolation by corner in run B, over the 11 samples:
+The extraction costs 0.84 dB of gain at ff against the schematic, which gave 7.81 dB (doc/design_notes.md, Conversion gain at ff).
 
-| Corner | Median at code zero | Median after trim | Worst held value |
-|---|---|---|---|
-| tt | -87.5 dB | -94.3 dB | -82.6 dB |
-| ss | -89.1 dB | -98.9 dB | -82.5 dB |
-| ff | -83.9 dB | -96.1 dB | -83.9 dB |
+Isolation by corner in run E, over the 11 samples of each corner (the samples of ss and ff are other draws than those of tt):
 
-The trim network, its phase against the residue and the trim procedure are described in doc/trim.md.
+| Corner | Median at code zero | Median after trim | Worst held value | Wake-up |
+|---|---|---|---|---|
+| tt | -82.7 dB | -104.2 dB | -80.7 dB | 0.31 us |
+| ss | -86.6 dB | -99.8 dB | -85.5 dB | 0.36 us |
+| ff | -83.6 dB | -106.1 dB | -84.2 dB | 0.29 us |
+
+Over the 96 samples of run D the zero-code residue is -81.2 dB rms along its principal axis and 0.168 of that across it, and the median isolation improves by 16.8 dB. Over random sets of 11 of those samples, 88 % reach a median gain of 12 dB (aim 95 %). Full scale is 2.84 sigma at tt, 3.14 at ss and 2.59 at ff (run C). The trimmed figures near and below -90 dB are at the numerical floor of the transient (doc/trim.md), and the planned larger quad switches and a retuned axis are open (signoff/pending).
+
+At the crossings of sweeps/crossings.toml (run F: convert at code zero, powerdown and wakeup), every row that these testbenches hold is met with the core extracted:
+
+| Crossing | Process, supply, temperature, passives | Gain | Power | Power-down current | Floating nodes | Wake-up |
+|---|---|---|---|---|---|---|
+| ss_hot | ss, 1.62 V, 85 C, high | 8.61 dB | 2.35 mW | 0.0015 uA | 0 | 0.35 us |
+| ff_cold | ff, 1.62 V, -40 C, low | 9.09 dB | 2.27 mW | 0.0002 uA | 0 | 0.31 us |
+| tt_rhigh | tt, 1.8 V, 27 C, high | 10.09 dB | 2.67 mW | 0.0004 uA | 0 | 0.35 us |
+| tt_rlow | tt, 1.8 V, 27 C, low | 7.93 dB | 2.70 mW | 0.0004 uA | 0 | 0.30 us |
+| ss_rlow | ss, 1.62 V, -40 C, low | 8.94 dB | 2.36 mW | 0.0002 uA | 0 | 0.31 us |
+| ff_rhigh | ff, 1.98 V, 85 C, high | 9.25 dB | 3.01 mW | 0.0119 uA | 0 | 0.31 us |
+
+The isolation testbench has not been run at the crossings yet (signoff/pending).
+
+The trim network, its bank and contact heads, the residue, its decomposition and the trim procedure are described in doc/trim.md.
+
+## Layout
+
+The core (fm_gm, fm_quad, fm_load and the four fm_trim) is drawn by layout/fm_core.py with gdstk, from devices that Magic's SKY130 generator draws (layout/devices.tcl). The script reads every device's size from the schematic, so the drawing follows it, and places and routes every device by hand. The pair is in common centroid, the quad interdigitated, and the four T networks sit on the axis of symmetry in cross, straight, straight, cross order, with their bank units stacked row by row across the four networks. LOP and LON run as a mirrored pair, and a VSS screen separates the quad's LO capacitors from the load capacitors. The core measures 149.9 by 143.7 um (21,165 um2 in signoff's figure).
+
+![fm_core layout](doc/layout.png)
+
+signoff/core.toml judges the drawn core: DRC in Magic and KLayout, LVS in netgen, and its one row, the LO-to-IF coupling asymmetry of the extracted core (at most 0.05 fF; 0.035 fF at tt and 0.037 fF at ss in run E). The whole-circuit testbenches simulate the extracted core (capacitance only) with the contact heads of every res_generic_po added from the drawing (layout/annotate.py) and the parallel fingers of each transistor merged. `make heads` counts the drawn licon and mcon of every res_generic_po head and fails where a resistor is more than 2 % off its schematic value.
 
 ## Running
 
@@ -89,30 +114,34 @@ make convert
 make test
 ```
 
-`make convert` runs `signoff sim signoff/fatmixer.toml convert --corner tt`, and `make test` runs `python3 -m pytest -q -p no:cacheprovider tests`. `make isolation`, `make powerdown`, `make wakeup` and `make trimpath` run the other testbenches at one corner (`CORNER=ss` or `CORNER=ff` selects another). `make ctrl` regenerates circuits/fm_ctrl.spice from the RTL, and `make gmid` regenerates the gm/ID tables in doc/gmid.
+`make convert` runs `signoff sim signoff/fatmixer.toml convert --corner tt`, and `make test` runs `python3 -m pytest -q -p no:cacheprovider tests`. `make isolation`, `make powerdown`, `make wakeup`, `make trimpath` and `make bank` run the other testbenches at one corner (`CORNER=ss` or `CORNER=ff` selects another), after `make annotate` has drawn and extracted the core. `make core` signs off the drawn core, `make residue` runs the sensitivity testbench on the schematic, `make trimsets` runs the trim search on 96 samples at tt, `make sigma` the zero-code residue of the same samples alone, and `make crossings` the short testbenches at the crossings of sweeps/crossings.toml. `make ctrl` regenerates circuits/fm_ctrl.spice from the RTL, and `make gmid` regenerates the gm/ID tables in doc/gmid.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every figure against the specification's limits. `signoff run signoff/fatmixer.toml` runs every testbench at the typical, slow and fast corners, with an 11-sample fixed-seed mismatch run where matching matters, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of rows and parts not yet met or built, which CI prints. CI (`.ci/run`) rebuilds the decoder netlist and checks it against the committed one, runs the tests, runs `signoff run` on every configuration in signoff/ and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+The project needs the `signoff` command, which judges every figure against the specification's limits. `signoff run signoff/fatmixer.toml` runs every testbench at the typical, slow and fast corners, with an 11-sample fixed-seed mismatch run where matching matters, and `signoff run signoff/core.toml` checks the drawn core. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of rows and parts not yet met or built, which CI prints. CI (`.ci/run`) rebuilds the decoder netlist and checks it against the committed one, runs the tests, draws and extracts the core and checks its contact heads, runs `signoff run` on every configuration in signoff/ and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
-The tools are ngspice 45 with libngspice (the isolation testbenches hold one session open through it), Yosys with read_slang, Python 3.11 with numpy and pytest, and the SKY130 PDK under $PDK_ROOT. matplotlib is not installed here, so no plots are committed yet.
+Two faults are planted by patches to a copy of the project (tests/faults), each of which must turn a passing row into a failing one: the VRF power-down clamp left out of the bias (caught by pd_float) and the VSS screen between the LO and load capacitors left out of the drawing (caught by the coupling asymmetry row).
+
+The tools are ngspice 45 with libngspice (the isolation testbenches hold one session open through it, in the kit's compatibility mode), Yosys with read_slang, Magic, netgen and KLayout, Python 3.11 with numpy, pytest, gdstk and matplotlib, and the SKY130 PDK under $PDK_ROOT.
 
 ## Testbenches
 
-| Testbench | What it does | Runs | First run | In run B |
-|---|---|---|---|---|
-| convert | RF at -30 dBm available and LO at 0 dBm for 200 ns, single-bin DFT over the last 10 MHz period; also supply power and the headroom of tail, pair and quad | 3 corners, codes 0, 15 and 31 | 107 s | 82 s |
-| isolation | RF off, trim search at 1.8 V and 27 C, then the held code at the corner and at the four supply and temperature extremes, in one ngspice session | 11 samples at each corner, and the mismatch-free circuit at tt | 245 s (30 ns trapezoidal runs, mismatch-free) | 290 to 400 s |
-| trimstats | the trim search of the same 11 samples at tt, one process a core, for the median gain | once at tt | 480 s on 8 cores | 480 s |
-| powerdown | PD high for 300 ns from starts at VSS and at VDD, with the LO applied and absent, IBIAS fed through a pfet mirror | 3 corners | 112 s | 110 s |
-| wakeup | PD released at 100 ns, 10 MHz IF envelope over 2 us | 3 corners | 754 s (trapezoidal) | 490 to 770 s |
-| trimpath | injected phasor of one trim pair against code, mismatch-free, at 1.8 V and 27 C | by hand (`make trimpath`) | about 300 s | |
+| Testbench | What it does | Runs | Time of one run in run E |
+|---|---|---|---|
+| convert | RF at -30 dBm available and LO at 0 dBm for 200 ns, single-bin DFT over the last 10 MHz period; also supply power and the headroom of tail, pair and quad | 3 corners, codes 0, 15 and 31 | 82 to 276 s |
+| isolation | RF off, trim search at 1.8 V and 27 C, then the held code at the corner and at the four supply and temperature extremes, 40 ns runs with a 4 ps step in one ngspice session | 11 samples at each corner, and the mismatch-free circuit at tt | 166 to 350 s |
+| trimstats | the trim search of the same 11 samples at tt, one process a core, for the median gain; with TRIM_SAMPLES it also gives the residue's axes and the gain over random sets | once at tt | 411 s on 8 cores |
+| powerdown | PD high for 300 ns from starts at VSS and at VDD, with the LO applied and absent, IBIAS fed through a pfet mirror | 3 corners, and the planted fault | 128 to 151 s |
+| wakeup | PD released at 100 ns, 10 MHz IF envelope over 1.4 us with a 20 ps step | 3 corners | 468 to 538 s |
+| trimpath | injected phasor of the trim pairs against code, mismatch-free, at 1.8 V and 27 C | by hand (`make trimpath`) | about 5 minutes |
+| bank | the four T networks alone in an AC analysis at 2.41 GHz, every signed code, 200 mismatch draws on two processes | by hand (`make bank`) | about 1 minute |
+| residue | the zero-code residue for one sigma of each mismatch source, on the schematic | by hand (`make residue`) | 23 minutes, 45 CPU minutes |
 
-Times are wall-clock seconds of one run, the first at tt on an otherwise idle core and those of run B with every core busy. Run B took 33 minutes on 8 cores and 236 CPU minutes, and CI on a fresh clone of commit f1848f1 took 32 minutes. On a 2-core machine the same run would take about two hours.
+Times are wall-clock seconds with every core busy. Run E took 28.3 minutes on 8 cores and 200 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 100 minutes. Run D took 38 minutes on 7 workers and 246 CPU minutes.
 
 ## Design documents
 
 - doc/design_review.rst holds the review of the plan, its findings and the run that covers each.
 - doc/design_notes.md holds the design failures met so far, with their causes and fixes.
-- doc/trim.md describes the trim network, its measured phase against the residue, and the trim procedure.
+- doc/trim.md describes the trim network and its bank, the contact heads, the residue and the range, the decomposition of the residue, the numerical floor of the isolation transient, and the trim procedure.
 - doc/gmid holds the gm/ID tables that the circuits were sized from, generated by scripts/gmid.py.
