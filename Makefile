@@ -36,6 +36,7 @@ trimsets: ctrl annotate
 crossings: ctrl annotate
 	signoff sim sweeps/crossings.toml convert --corner $(CROSSINGS) --at code=0 --out build/crossings/convert
 	signoff sim sweeps/crossings.toml powerdown wakeup --corner $(CROSSINGS) --out build/crossings/powerdown
+	signoff sim sweeps/crossings.toml isolation --corner ss_hot,ff_cold,tt_rhigh,tt_rlow --samples 3 --out build/crossings/isolation
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -41,7 +41,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | C | trimpath at tt, ss and ff, mismatch-free, 4 ps step, on the working tree before 4378f98, whose bank heads were 1.6 % lower than now | bed1f7b and later |
 | D | `make trimsets`: the trim search on 96 samples at tt (seeds 1 to 96) | 5241569 |
 | E | `bash .ci/run` on a fresh clone, with an empty HOME, no standard input and a read-only copy of shared/ beside it: `signoff run` on signoff/core.toml and signoff/fatmixer.toml | 5241569 |
-| F | `make crossings`: convert, powerdown and wakeup at the six crossings of sweeps/crossings.toml | 5241569 |
+| F | `make crossings`: convert, powerdown and wakeup at the six crossings of sweeps/crossings.toml, and the isolation testbench with three samples at ss_hot, ff_cold, tt_rhigh and tt_rlow | 5241569 |
 
 | Row | Limit | Figure | Where | From | Run | Status |
 |---|---|---|---|---|---|---|
@@ -82,18 +82,18 @@ Isolation by corner in run E, over the 11 samples of each corner (the samples of
 
 Over the 96 samples of run D the zero-code residue is -81.2 dB rms along its principal axis and 0.168 of that across it, and the median isolation improves by 16.8 dB. Over random sets of 11 of those samples, 88 % reach a median gain of 12 dB (aim 95 %). Full scale is 2.84 sigma at tt, 3.14 at ss and 2.59 at ff (run C). The trimmed figures near and below -90 dB are at the numerical floor of the transient (doc/trim.md), and the planned larger quad switches and a retuned axis are open (signoff/pending).
 
-At the crossings of sweeps/crossings.toml (run F: convert at code zero, powerdown and wakeup), every row that these testbenches hold is met with the core extracted:
+At the crossings of sweeps/crossings.toml (run F: convert at code zero, powerdown and wakeup at all six, and the isolation testbench on three samples at the first four), every row that these testbenches hold is met with the core extracted, except the mismatch-free floor, which reads -99.7 dB at tt_rlow:
 
-| Crossing | Process, supply, temperature, passives | Gain | Power | Power-down current | Floating nodes | Wake-up |
-|---|---|---|---|---|---|---|
-| ss_hot | ss, 1.62 V, 85 C, high | 8.61 dB | 2.35 mW | 0.0015 uA | 0 | 0.35 us |
-| ff_cold | ff, 1.62 V, -40 C, low | 9.09 dB | 2.27 mW | 0.0002 uA | 0 | 0.31 us |
-| tt_rhigh | tt, 1.8 V, 27 C, high | 10.09 dB | 2.67 mW | 0.0004 uA | 0 | 0.35 us |
-| tt_rlow | tt, 1.8 V, 27 C, low | 7.93 dB | 2.70 mW | 0.0004 uA | 0 | 0.30 us |
-| ss_rlow | ss, 1.62 V, -40 C, low | 8.94 dB | 2.36 mW | 0.0002 uA | 0 | 0.31 us |
-| ff_rhigh | ff, 1.98 V, 85 C, high | 9.25 dB | 3.01 mW | 0.0119 uA | 0 | 0.31 us |
+| Crossing | Process, supply, temperature, passives | Gain | Power | Power-down current | Floating nodes | Wake-up | Isolation, worst held | Mismatch-free floor |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | ss, 1.62 V, 85 C, high | 8.61 dB | 2.35 mW | 0.0015 uA | 0 | 0.35 us | -85.5 dB | -102.2 dB |
+| ff_cold | ff, 1.62 V, -40 C, low | 9.09 dB | 2.27 mW | 0.0002 uA | 0 | 0.31 us | -87.9 dB | -100.3 dB |
+| tt_rhigh | tt, 1.8 V, 27 C, high | 10.09 dB | 2.67 mW | 0.0004 uA | 0 | 0.35 us | -84.6 dB | -102.4 dB |
+| tt_rlow | tt, 1.8 V, 27 C, low | 7.93 dB | 2.70 mW | 0.0004 uA | 0 | 0.30 us | -84.2 dB | -99.7 dB |
+| ss_rlow | ss, 1.62 V, -40 C, low | 8.94 dB | 2.36 mW | 0.0002 uA | 0 | 0.31 us | not run | not run |
+| ff_rhigh | ff, 1.98 V, 85 C, high | 9.25 dB | 3.01 mW | 0.0119 uA | 0 | 0.31 us | not run | not run |
 
-The isolation testbench has not been run at the crossings yet (signoff/pending).
+The trim gains at least 12 dB on two of three samples or more at every crossing where isolation was run.
 
 The trim network, its bank and contact heads, the residue, its decomposition and the trim procedure are described in doc/trim.md.
 
