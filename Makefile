@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG = signoff/fatmixer.toml
 
-.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets crossings
+.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets stress crossings
 
 all: ctrl
 
@@ -32,6 +32,10 @@ sigma: ctrl annotate
 
 trimsets: ctrl annotate
 	TRIM_SAMPLES=$(SAMPLES) signoff sim $(CONFIG) trimstats --corner tt --out build/trimsets
+
+# two samples of the signoff draw at ff, their mismatch scaled to a residue of 3.5 sigma
+stress: ctrl annotate
+	signoff sim $(CONFIG) stress --corner ff --out build/stress
 
 crossings: ctrl annotate
 	signoff sim sweeps/crossings.toml convert --corner $(CROSSINGS) --at code=0 --out build/crossings/convert

@@ -15,7 +15,7 @@ from fatmixer.spice import Session, SpiceError
 
 F_LO = 2.41e9
 PERIODS = 24
-T_STOP = 40e-9
+T_STOP = 32e-9
 TRIM_POINT = (1.8, 27.0)
 EXTREMES = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
 
@@ -90,8 +90,10 @@ def write_deck(folder):
 def measure_commands(pins, vdd, temp, record, stop=T_STOP):
     """One feedthrough run of the deck, the same lines in a session and in a plain deck's .control.
 
-    The step is held at 4 ps. A mismatch sample's residue scatters by about 2.5e-5 of the LO
-    between steps of 0.25 and 4 ps without converging, so a finer step buys no accuracy.
+    The step is held at 8 ps. A mismatch sample's residue scatters by about 2e-5 of the LO
+    between steps of 0.25 and 8 ps without converging, so a finer step buys no accuracy, and at
+    8 ps the phasor no longer moves from window to window. The phasor fit takes out the drift
+    still left at 32 ns.
     """
     start = stop - (PERIODS + 1) / F_LO
     return [
@@ -100,7 +102,7 @@ def measure_commands(pins, vdd, temp, record, stop=T_STOP):
         "reset",
         f"option temp={temp}",
         "save v(ifp) v(ifn) v(lop) v(lon)",
-        f"tran 2p {stop:.6e} {start:.6e} 4p",
+        f"tran 4p {stop:.6e} {start:.6e} 8p",
         "let ifd = v(ifp) - v(ifn)",
         "let lod = v(lop) - v(lon)",
         f"wrdata {record} ifd lod",

@@ -18,6 +18,7 @@ import numpy as np
 FULL_SCALE = 15
 SIGN_PIN = 16
 MIN_POINTS_PER_PERIOD = 64
+HARMONICS = 8
 
 # a record coarser than this cannot be interpolated to a useful phasor
 MIN_SAMPLES_PER_PERIOD = 8
@@ -68,7 +69,8 @@ def phasor(time, values, frequency, periods):
     """Peak phasor at frequency over the last whole periods of a record.
 
     A record A*cos(2*pi*f*t + phi) gives A*exp(1j*phi), with the phase
-    referred to t = 0.
+    referred to t = 0. An offset and a linear drift over the window are
+    fitted with the tone and left out of it.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -105,12 +107,21 @@ def phasor(time, values, frequency, periods):
             f"record has {samples} points in the last {periods} periods, "
             f"at least {MIN_SAMPLES_PER_PERIOD} per period are needed")
 
-    # uniform resampling and single-bin dft
+    # uniform resampling
     points_per_period = max(MIN_POINTS_PER_PERIOD, 2 * math.ceil(samples / periods))
     count = points_per_period * periods
     grid = time[-1] - window + np.arange(count) * (window / count)
     resampled = np.interp(grid, time, values)
-    return complex(2.0 / count * np.sum(resampled * np.exp(-2j * np.pi * frequency * grid)))
+
+    # tone and its harmonics fitted with an offset and a ramp, so that the IF still settling does not
+    # leak into the bin; the harmonics are fitted too because a short window correlates them with the ramp
+    angle = 2.0 * np.pi * frequency * grid
+    ramp = (grid - grid.mean()) / window
+    columns = [np.ones(count), ramp]
+    for harmonic in range(1, HARMONICS + 1):
+        columns += [np.cos(harmonic * angle), np.sin(harmonic * angle)]
+    solution, *_ = np.linalg.lstsq(np.stack(columns, axis=1), resampled, rcond=None)
+    return complex(solution[2], -solution[3])
 
 
 def feedthrough(time, if_diff, lo_diff, frequency, periods):

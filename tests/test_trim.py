@@ -67,6 +67,19 @@ def test_phasor_ignores_dc_and_harmonics():
     assert_phasor(trim.phasor(time, values, LO, 5), 0.25, 1.1)
 
 
+def test_phasor_ignores_a_settling_ramp():
+    # a 1 mV drift over 24 periods would read as 13 % of this tone in a plain single-bin dft
+    time = simulator_grid(24, seed=4, points_per_period=100)
+    drift = 0.6 + 1e-3 * time / (24 * PERIOD)
+    assert_phasor(trim.phasor(time, drift + tone(time, 1e-4, -2.2), LO, 24), 1e-4, -2.2)
+
+
+def test_phasor_ignores_a_ramp_with_harmonics():
+    time = simulator_grid(6, seed=5)
+    values = 2e-3 * time / PERIOD + tone(time, 0.1, 0.3) + tone(time, 0.3, 1.0, 2) + tone(time, 0.1, -1.0, 3)
+    assert_phasor(trim.phasor(time, values, LO, 6), 0.1, 0.3)
+
+
 def test_phasor_independent_of_period_count_for_a_steady_tone():
     time = simulator_grid(8, seed=4)
     values = tone(time, 0.7, -0.8)

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Isolation of a mismatch sample scaled to a residue of 3.5 sigma, trimmed at 1.8 V and 27 C and held."""
+
+import os
+import pathlib
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import trimstats
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# rms along the residue's principal axis over 96 samples at tt (run D in the README)
+SIGMA = 8.67e-5
+STRESS = 3.5
+
+
+def scaled_header(header, seed, factor):
+    """A mismatch sample's header with every mismatch term multiplied by factor."""
+    sampled = trimstats.sample_header(header, seed)
+    lines = sampled.splitlines()
+    matches = [index for index, line in enumerate(lines) if line.strip() == ".param mismatch_factor=1"]
+    if len(matches) != 1:
+        raise ValueError("header has no single '.param mismatch_factor=1' line")
+    lines[matches[0]] = f".param mismatch_factor={factor:.6g}"
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, header, option=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_DIR=str(folder))
+    command = [sys.executable, str(ROOT / "benches" / "isolation.py")] + ([option] if option else [])
+    done = subprocess.run(command, env=environment, capture_output=True, text=True)
+    (folder / "isolation.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"{folder.name}: {done.stderr.strip()}")
+    return done.stdout
+
+
+def held_values(text):
+    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("iso_db =")]
+    if not values:
+        raise ValueError("no held iso_db in the isolation output")
+    return values
+
+
+def stress_sample(folder, header, seed):
+    """Scale the sample so that its zero-code residue is STRESS sigma, then trim it and hold the code."""
+    plain = trimstats.read_figures(run(folder / f"seed_{seed}_plain", scaled_header(header, seed, 1.0), "--zero-only"),
+                                   ("iso_zero_db",))
+    factor = STRESS * SIGMA / 10 ** (plain["iso_zero_db"] / 20)
+    text = run(folder / f"seed_{seed}_scaled", scaled_header(header, seed, factor))
+    figures = trimstats.read_figures(text, ("iso_zero_db", "trim_code"))
+    return seed, factor, figures, held_values(text)
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    seeds = [int(seed) for seed in os.environ.get("STRESS_SEEDS", "10,11").split(",")]
+
+    with ThreadPoolExecutor(len(seeds)) as pool:
+        results = list(pool.map(lambda seed: stress_sample(folder, header, seed), seeds))
+
+    worst = max(max(held) for _, _, _, held in results)
+    for seed, factor, figures, held in results:
+        sigmas = 10 ** (figures["iso_zero_db"] / 20) / SIGMA
+        print(f"seed {seed}: mismatch x{factor:.3f}, zero {figures['iso_zero_db']:.2f} dB ({sigmas:.2f} sigma), "
+              f"code {figures['trim_code']:+.0f}, held " + ", ".join(f"{value:.2f}" for value in held) + " dB")
+    print(f"stress_worst_db = {worst:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"stress: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -93,7 +93,13 @@ The kit draws only a threshold offset for nfet_01v8, scaled by the total width, 
 
 ## Numerical floor
 
-The transient that measures the residue does not converge with the time step at the level of the trimmed residue. One mismatch sample of the first cut read -80.0, -77.3, -78.8, -80.3 and -79.7 dB at maximum steps of 4, 2, 1, 0.5 and 0.25 ps, and the code-8 injection of the mismatch-free extracted core read between 1.5e-4 and 3.4e-4 of the LO at steps between 1 and 4 ps. An AC analysis of the same injection with the quad at rest gives 2.2e-4. Within one run the steady state is stable to 2 % from 34 to 40 ns, and neither a tighter reltol (1e-6), nor a step that divides the LO half period exactly, nor replacing the bank switches by resistors removed the scatter. The isolation testbenches use Gear integration with a 4 ps step, which keeps the mismatch-free floor near -108 dB at the trim point and gives injection angles within 8 degrees over the codes, and take each figure as it reads there. The trimmed figures below about -90 dB and the angles of single codes should be read with this in mind.
+The transient that measures the residue does not converge with the time step at the level of a mismatch sample. One sample of the first cut read -80.0, -77.3, -78.8, -80.3 and -79.7 dB at maximum steps of 4, 2, 1, 0.5 and 0.25 ps, and neither a tighter reltol (1e-6, also with vntol 1e-9 and chgtol 1e-18), nor a step that divides the LO half period exactly, nor replacing the bank switches by resistors removed the scatter.
+
+The isolation testbenches now run 32 ns with Gear integration and an 8 ps step. Four samples of run E's decks, run through the session at 4, 6 and 8 ps to 40 ns (run G in the README), showed why. At 4 and 6 ps the phasor of one run moves by up to 1e-5 of the LO from one 24-period window to the next. At 8 ps it holds to 1e-7 from 24 to 40 ns on every run of the mismatch-free core and on four of nine sample runs, and moves by up to 1e-5 on the other five, and each run takes a third of the time. Between the step settings the same sample still differs by about 2e-5. Over the 96 samples of run D (4 ps) and run H (the same seeds at 8 ps) the per-sample difference is 2.67e-5 rms and nearly round (1.96e-5 along the residue's axis and 1.81e-5 across it). The minor axis at 8 ps is 1.13e-5, so the numerical error at 8 ps is at most that, and the error at 4 ps is then at least 1.5e-5 on each axis, as large as the whole minor axis that run D measured. The minor axis of run D is therefore mostly numerical, and the one of run H is an upper bound.
+
+The phasor is a least-squares fit of the tone, its harmonics to the eighth, an offset and a ramp over the last 24 LO periods, so that the IF still settling at 32 ns does not leak into the bin. Over 60 ns runs of two samples the fitted phasor at 28 ns was within the step scatter of the one at 60 ns.
+
+At 8 ps the injection of the mismatch-free core is linear in code to 1 % (1.69e-5 of the LO for each LSB, run I) and its sign halves agree to 0.3 %. Trimmed figures below about -95 dB remain at the numerical floor, and a code chosen by the search at one step setting reads a few dB worse at another.
 
 ## Procedure
 
