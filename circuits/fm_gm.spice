@@ -16,9 +16,13 @@ XR1 VRF G1 VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
 * second gate sees the rf source impedance, so the 2 f_LO ripple from both Cgd is equal on both gates
 XC2 G2 TERM sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XR2 VRF G2 VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
-* 50.2 ohm at 27 C, which splits the tempco error between the cold and the hot ends
-* r is the two contact heads, 29 licon a side, which the kit's model leaves out
-XR3 TERM VSS sky130_fd_pr__res_generic_po w=10 l=8 r=11.46
+* termination, 50.5 ohm at 27 C; the kit gives res_high_po heads no tempco, and short bodies leave the
+* heads most of the value, so it moves 2.9 % over -40 to 85 C against 11 % for a res_generic_po
+* 0.6 um bodies, because Magic's drc flags the generator's 5.73 by 0.5 um device once read back from gds
+XR3 TERM VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.6
+XR4 TERM VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.6
+* brings the pair from 53.4 to 50.5 ohm
+XR5 TERM VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.9
 
 * power-down clamps
 XM4 TAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -306,6 +306,7 @@ class Core:
             "term_cap": ("cap", cap_unit(self.gm["XC2"])),
             "bias_rf": ("res", res_unit(self.gm["XR1"])),
             "term": ("res", res_unit(self.gm["XR3"])),
+            "term_fine": ("res", res_unit(self.gm["XR5"])),
             "switch": ("mos", mos_unit(self.quad["XM1"], 2, "both")),
             "lo_cap": ("cap", cap_unit(self.quad["XC1"])),
             "gate_res": ("res", res_unit(self.quad["XR3"])),
@@ -335,7 +336,7 @@ class Core:
                  (self.gm, "XR1", "XR2"), (self.quad, "XM1", "XM2"), (self.quad, "XM1", "XM3"),
                  (self.quad, "XM1", "XM4"), (self.quad, "XC1", "XC2"), (self.quad, "XR3", "XR4"),
                  (self.quad, "XR1", "XR2"), (self.load, "XR1", "XR2"), (self.load, "XC1", "XC2"),
-                 (self.load, "XM2", "XM3")]
+                 (self.load, "XM2", "XM3"), (self.gm, "XR3", "XR4")]
         for devices, first, second in pairs:
             if devices[first].params != devices[second].params or devices[first].model != devices[second].model:
                 raise ValueError(f"{first} and {second} are drawn as a matched pair but differ in size")
@@ -475,15 +476,22 @@ class Core:
         c.hbar("m2", y_pd, min(track_pd) - 0.25, max(max(track_pd), clamp_gate_x) + 0.25, 0.4)
         self.gm_nets["PD"] = (min(track_pd), y_pd)
 
-        # rf pin and the 50 ohm termination, drawn alike on the two sides
+        # rf pin and the 50 ohm termination (three resistors in a row), drawn alike on the two sides
         strip = caps[2].at(caps[2].unit.strip)
-        term = Placed(c, term_unit, caps[2].box[2] + 3.0 - term_unit.box[0], rail - term_unit.ring[1] - 0.085, True)
-        bottom, top = res_pads(term)
-        y_tab = centre(top)[1]
+        edge = caps[2].box[2] + 3.0
+        y_tab = None
+        for unit in (term_unit, term_unit, u["term_fine"]):
+            term = Placed(c, unit, edge + unit.box[2], rail - unit.ring[1] - 0.085, True)
+            bottom, top = res_pads(term)
+            y_pad = centre(top)[1]
+            y_tab = y_pad if y_tab is None else y_tab
+            c.via(term.x, y_pad, "m1", "m4")
+            if abs(y_pad - y_tab) > GRID:
+                c.vbar("m4", term.x, min(y_tab, y_pad) - 0.5, max(y_tab, y_pad) + 0.5, 1.0)
+            ring_tie = tie(c, term, rail=(term.box[0], term.box[2]))
+            c.rect("m1", bottom[0], ring_tie, bottom[2], bottom[1] + 0.01)
+            edge = term.box[2] + GAP
         c.rect("m4", strip[0], y_tab - 1.0, term.x + 0.5, y_tab + 1.0)
-        c.via(term.x, y_tab, "m1", "m4")
-        ring_tie = tie(c, term, rail=(term.box[0], term.box[2]))
-        c.rect("m1", bottom[0], ring_tie, bottom[2], bottom[1] + 0.01)
         half = term.box[2] + 0.5
         rf_strip = caps[1].at(caps[1].unit.strip)
         tab = c.rect("m4", -term.x - 0.5, y_tab - 1.0, rf_strip[2], y_tab + 1.0)

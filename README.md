@@ -99,7 +99,7 @@ The trim network, its bank and contact heads, the residue, its decomposition and
 
 ## Layout
 
-The core (fm_gm, fm_quad, fm_load and the four fm_trim) is drawn by layout/fm_core.py with gdstk, from devices that Magic's SKY130 generator draws (layout/devices.tcl). The script reads every device's size from the schematic, so the drawing follows it, and places and routes every device by hand. The pair is in common centroid, the quad interdigitated, and the four T networks sit on the axis of symmetry in cross, straight, straight, cross order, with their bank units stacked row by row across the four networks. LOP and LON run as a mirrored pair, and a VSS screen separates the quad's LO capacitors from the load capacitors. The core measures 149.9 by 143.7 um (21,165 um2 in signoff's figure).
+The core (fm_gm, fm_quad, fm_load and the four fm_trim) is drawn by layout/fm_core.py with gdstk, from devices that Magic's SKY130 generator draws (layout/devices.tcl). The script reads every device's size from the schematic, so the drawing follows it, and places and routes every device by hand. The pair is in common centroid, the quad interdigitated, and the four T networks sit on the axis of symmetry in cross, straight, straight, cross order, with their bank units stacked row by row across the four networks. LOP and LON run as a mirrored pair, and a VSS screen separates the quad's LO capacitors from the load capacitors. The core measures 165.8 by 141.2 um (23,415 um2 in signoff's figure).
 
 ![fm_core layout](doc/layout.png)
 

@@ -66,7 +66,25 @@ The zero-code residue of one mismatch sample (seed 2, tt, first-cut bank) does n
 
 ## Termination against temperature
 
-In the isolation testbench on the extracted core without mismatch, the held values at 1.98 V reached -98.5 dB at -40 C and -99.3 dB at 85 C, against -110 dB at the trim point, with 2 and 4 ps steps alike. The second gate's res_generic_po termination moves by about 11 % over the temperature range while the RF source's 50 ohm does not, and the 2 f_LO ripple of the quad source nodes, returned through the Cgd of the wider pair, then differs between the gates. A termination of 51.5 ohm at 27 C, meant to err equally at both ends, gave -103.4 dB cold and -95.6 dB hot at 1.98 V, which shows about 2e-6 of the LO for each percent of error at either end. The termination is now 50.2 ohm at 27 C. With a res_generic_po alone the two ends cannot both be held under -100 dB, so the floor row stays open until the termination's temperature coefficient is cancelled or the ripple's path is reduced.
+In the isolation testbench on the extracted core without mismatch, the held values at 1.98 V reached -98.5 dB at -40 C and -99.3 dB at 85 C, against -110 dB at the trim point, with 2 and 4 ps steps alike. The second gate's res_generic_po termination moves by about 11 % over the temperature range while the RF source's 50 ohm does not, and the 2 f_LO ripple of the quad source nodes, returned through the Cgd of the wider pair, then differs between the gates. A termination of 51.5 ohm at 27 C, meant to err equally at both ends, gave -103.4 dB cold and -95.6 dB hot at 1.98 V, which shows about 2e-6 of the LO for each percent of error at either end. A termination of 50.2 ohm at 27 C splits the error, and with a res_generic_po alone the two ends cannot both be held under -100 dB.
+
+No two resistor types of the kit cancel their temperature coefficients in the models that the testbenches simulate. Every type has a positive coefficient there except res_xhigh_po. Its body is declared at about -2.5e-3, but on a resistor whose value depends on its terminal voltages, and ngspice drops the model's coefficients on such a resistor, so in simulation the body does not move with temperature (a plain resistor with a voltage term in its value shows the same). Its heads move by -2.7 % at -40 C and -7.3 % at 85 C, which cannot cancel a linear coefficient. The kit models the heads of res_high_po without a temperature coefficient and the body at +5.1e-4, so a res_high_po with a short body has the smallest coefficient of the kit.
+
+The termination is now three res_high_po in parallel, two of 5.73 by 0.6 um and one of 1.41 by 2.9 um, 50.5 ohm at 27 C. Heads are 55 % of the larger two. In a DC deck of the resistors alone the termination moves by -1.3 % at -40 C and +1.6 % at 85 C, and it does so at the typical, high and low resistor corners alike (50.5, 57.2 and 43.7 ohm at 27 C). The kit's model contains the heads of res_high_po, so no r is added. Two resistors of 5.73 by 0.5 um, the generator's minimum length, give 50.5 ohm alone, but Magic's DRC flags the generator's own device of that length when it is read back from GDS (P+ poly.1a), which is why the bodies are 0.6 um long and a third resistor brings the pair from 53.4 down to 50.5 ohm.
+
+The table gives the isolation of the mismatch-free circuit at its trimmed code (zero in every run) for each held point. The columns come from `signoff sim signoff/fatmixer.toml isolation --corner tt --samples 0`, with `--schematic` for the first two, after `make annotate` for the third, and from `signoff sim sweeps/crossings.toml isolation --corner tt_rlow --samples 0` for the last, where the code is 1. The fourth column runs the extracted run's own deck in plain ngspice at code zero with a 2 ps maximum step instead of 4 ps.
+
+| Point | res_generic_po, schematic | res_high_po, schematic | res_high_po, extracted | Extracted, 2 ps | Extracted, tt_rlow |
+|---|---|---|---|---|---|
+| 1.8 V, 27 C (trim) | -126.6 dB | -119.7 dB | -113.0 dB | -115.3 dB | -102.0 dB |
+| 1.62 V, -40 C | -103.9 dB | -122.9 dB | -106.3 dB | -104.5 dB | -100.7 dB |
+| 1.62 V, 85 C | -107.2 dB | -114.2 dB | -114.1 dB | -114.9 dB | -102.3 dB |
+| 1.98 V, -40 C | -102.6 dB | -121.4 dB | -106.1 dB | -113.6 dB | -101.8 dB |
+| 1.98 V, 85 C | -92.4 dB | -90.3 dB | -98.7 dB | -110.5 dB | -103.2 dB |
+
+The cold end, -98.6 dB on the extracted core in run E, is now -106.1 dB. The figure at 1.98 V and 85 C is numerical and does not come from the termination. In an 80 ns run of that point with the 4 ps step, the IF pins carry a differential excursion of up to 1.8 mV from about 15 to 37 ns that the IF nodes of the core do not show (0.05 mV), and the measurement window of the last 24 LO periods before 40 ns catches its end. A termination of exactly 50 ohm, which leaves the schematic symmetric, gives an excursion of the same size and the opposite sign, so it grows from numerical noise. With a 2 ps step, or with trapezoidal integration, it does not appear, and with the 4 ps step windows ending at 45 ns or later read -115 dB or better. The 4 ps step was chosen on mismatch samples (Numerical floor of a mismatch sample), and on the mismatch-free circuit at this point it is not accurate enough. The ripple's path was not changed, because the remaining figure does not come from it.
+
+The 5.73 by 0.5 um pair, simulated before the DRC run, gave -109.8, -108.2, -115.8, -108.9 and -95.4 dB at the same points on the extracted core and -100.2 dB at worst at tt_rlow.
 
 ## Run time of the extracted core
 

@@ -40,7 +40,6 @@ The kit's res_generic_po model has no contact resistance, and a capacitance-only
 
 | Resistor | w, l (um) | licon and mcon a head | Head (ohm) | Body (ohm) | Drawn total (ohm) | Schematic (ohm) |
 |---|---|---|---|---|---|---|
-| second-gate termination | 10, 8 | 29, 27 | 5.73 | 38.78 | 50.24 | 50.24 |
 | quad gate resistors | 1, 18 | 2, 2 | 81.23 | 919.07 | 1081.54 | 1081.57 |
 | bank bit 0 | 45, 1.6 | 66, 62 | 2.52 | 1.72 | 4.24 | 4.24 |
 | bank bit 1 | 22.5, 1.6 | 66, 62 | 2.52 | 3.44 | 8.47 | 8.47 |
