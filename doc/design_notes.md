@@ -72,17 +72,19 @@ No two resistor types of the kit cancel their temperature coefficients in the mo
 
 The termination is now three res_high_po in parallel, two of 5.73 by 0.6 um and one of 1.41 by 2.9 um, 50.5 ohm at 27 C. Heads are 55 % of the larger two. In a DC deck of the resistors alone the termination moves by -1.3 % at -40 C and +1.6 % at 85 C, and it does so at the typical, high and low resistor corners alike (50.5, 57.2 and 43.7 ohm at 27 C). The kit's model contains the heads of res_high_po, so no r is added. Two resistors of 5.73 by 0.5 um, the generator's minimum length, give 50.5 ohm alone, but Magic's DRC flags the generator's own device of that length when it is read back from GDS (P+ poly.1a), which is why the bodies are 0.6 um long and a third resistor brings the pair from 53.4 down to 50.5 ohm.
 
-The table gives the isolation of the mismatch-free circuit at its trimmed code (zero in every run) for each held point. The columns come from `signoff sim signoff/fatmixer.toml isolation --corner tt --samples 0`, with `--schematic` for the first two, after `make annotate` for the third, and from `signoff sim sweeps/crossings.toml isolation --corner tt_rlow --samples 0` for the last, where the code is 1. The fourth column runs the extracted run's own deck in plain ngspice at code zero with a 2 ps maximum step instead of 4 ps.
+The table gives the isolation of the mismatch-free circuit at its trimmed code for each held point. The columns come from `signoff sim signoff/fatmixer.toml isolation --corner tt --samples 0`, with `--schematic` for the first two, after `make annotate` for the third, and from `signoff sim sweeps/crossings.toml isolation --corner tt_rlow --samples 0` and `--corner tt_rhigh` for the last two. The trimmed code is zero except at tt_rlow, where it is 1. The fourth column runs the extracted run's own deck in plain ngspice at code zero with a 2 ps maximum step instead of 4 ps.
 
-| Point | res_generic_po, schematic | res_high_po, schematic | res_high_po, extracted | Extracted, 2 ps | Extracted, tt_rlow |
-|---|---|---|---|---|---|
-| 1.8 V, 27 C (trim) | -126.6 dB | -119.7 dB | -113.0 dB | -115.3 dB | -102.0 dB |
-| 1.62 V, -40 C | -103.9 dB | -122.9 dB | -106.3 dB | -104.5 dB | -100.7 dB |
-| 1.62 V, 85 C | -107.2 dB | -114.2 dB | -114.1 dB | -114.9 dB | -102.3 dB |
-| 1.98 V, -40 C | -102.6 dB | -121.4 dB | -106.1 dB | -113.6 dB | -101.8 dB |
-| 1.98 V, 85 C | -92.4 dB | -90.3 dB | -98.7 dB | -110.5 dB | -103.2 dB |
+| Point | res_generic_po, schematic | res_high_po, schematic | res_high_po, extracted | Extracted, 2 ps | Extracted, tt_rlow | Extracted, tt_rhigh |
+|---|---|---|---|---|---|---|
+| 1.8 V, 27 C (trim) | -126.6 dB | -119.7 dB | -113.0 dB | -115.3 dB | -102.0 dB | -103.3 dB |
+| 1.62 V, -40 C | -103.9 dB | -122.9 dB | -106.3 dB | -104.5 dB | -100.7 dB | -102.7 dB |
+| 1.62 V, 85 C | -107.2 dB | -114.2 dB | -114.1 dB | -114.9 dB | -102.3 dB | -104.1 dB |
+| 1.98 V, -40 C | -102.6 dB | -121.4 dB | -106.1 dB | -113.6 dB | -101.8 dB | -101.0 dB |
+| 1.98 V, 85 C | -92.4 dB | -90.3 dB | -98.7 dB | -110.5 dB | -103.2 dB | -103.1 dB |
 
 The cold end, -98.6 dB on the extracted core in run E, is now -106.1 dB. The figure at 1.98 V and 85 C is numerical and does not come from the termination. In an 80 ns run of that point with the 4 ps step, the IF pins carry a differential excursion of up to 1.8 mV from about 15 to 37 ns that the IF nodes of the core do not show (0.05 mV), and the measurement window of the last 24 LO periods before 40 ns catches its end. A termination of exactly 50 ohm, which leaves the schematic symmetric, gives an excursion of the same size and the opposite sign, so it grows from numerical noise. With a 2 ps step, or with trapezoidal integration, it does not appear, and with the 4 ps step windows ending at 45 ns or later read -115 dB or better. The 4 ps step was chosen on mismatch samples (Numerical floor of a mismatch sample), and on the mismatch-free circuit at this point it is not accurate enough. The ripple's path was not changed, because the remaining figure does not come from it.
+
+The conversion gain at ff (`signoff sim signoff/fatmixer.toml convert --corner ff --at code=0`, extracted) is 6.98 dB, against 6.97 dB in run E. With three mismatch samples at tt (`--samples 3`) the iso row holds at -85.2 dB at worst, and every sample gains 16.4 to 27.4 dB from its trim.
 
 The 5.73 by 0.5 um pair, simulated before the DRC run, gave -109.8, -108.2, -115.8, -108.9 and -95.4 dB at the same points on the extracted core and -100.2 dB at worst at tt_rlow.
 
