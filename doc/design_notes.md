@@ -70,7 +70,7 @@ In the isolation testbench on the extracted core without mismatch, the held valu
 
 No two resistor types of the kit cancel their temperature coefficients in the models that the testbenches simulate. Every type has a positive coefficient there except res_xhigh_po. Its body is declared at about -2.5e-3, but on a resistor whose value depends on its terminal voltages, and ngspice drops the model's coefficients on such a resistor, so in simulation the body does not move with temperature (a plain resistor with a voltage term in its value shows the same). Its heads move by -2.7 % at -40 C and -7.3 % at 85 C, which cannot cancel a linear coefficient. The kit models the heads of res_high_po without a temperature coefficient and the body at +5.1e-4, so a res_high_po with a short body has the smallest coefficient of the kit.
 
-The termination is now three res_high_po in parallel, two of 5.73 by 0.6 um and one of 1.41 by 2.9 um, 50.5 ohm at 27 C. Heads are 55 % of the larger two. In a DC deck of the resistors alone the termination moves by -1.3 % at -40 C and +1.6 % at 85 C, and it does so at the typical, high and low resistor corners alike (50.5, 57.2 and 43.7 ohm at 27 C). The kit's model contains the heads of res_high_po, so no r is added. Two resistors of 5.73 by 0.5 um, the generator's minimum length, give 50.5 ohm alone, but Magic's DRC flags the generator's own device of that length when it is read back from GDS (P+ poly.1a), which is why the bodies are 0.6 um long and a third resistor brings the pair from 53.4 down to 50.5 ohm.
+The termination is now three res_high_po in parallel, two of 5.73 by 0.6 um and one of 1.41 by 2.9 um, 50.5 ohm at 27 C. Heads are 55 % of the larger two. In a DC deck of the resistors alone the termination moves by -1.3 % at -40 C and +1.6 % at 85 C, and it does so at the typical, high and low resistor corners alike (50.5, 57.2 and 43.7 ohm at 27 C). The kit's model contains the heads of res_high_po, so no r is added. The flatness rests on that model, whose file keeps head coefficients (tc1 -4.3e-4, tc2 1.2e-5) only in a comment, so silicon can move more than the simulation shows. Two resistors of 5.73 by 0.5 um, the generator's minimum length, give 50.5 ohm alone, but Magic's DRC flags the generator's own device of that length when it is read back from GDS (P+ poly.1a), which is why the bodies are 0.6 um long and a third resistor brings the pair from 53.4 down to 50.5 ohm.
 
 The table gives the isolation of the mismatch-free circuit at its trimmed code for each held point. The columns come from `signoff sim signoff/fatmixer.toml isolation --corner tt --samples 0`, with `--schematic` for the first two, after `make annotate` for the third, and from `signoff sim sweeps/crossings.toml isolation --corner tt_rlow --samples 0` and `--corner tt_rhigh` for the last two. The trimmed code is zero except at tt_rlow, where it is 1. The fourth column runs the extracted run's own deck in plain ngspice at code zero with a 2 ps maximum step instead of 4 ps.
 
