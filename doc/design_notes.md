@@ -84,7 +84,7 @@ The table gives the isolation of the mismatch-free circuit at its trimmed code f
 
 The cold end, -98.6 dB on the extracted core in run E, is now -106.1 dB. The figure at 1.98 V and 85 C is numerical and does not come from the termination. In an 80 ns run of that point with the 4 ps step, the IF pins carry a differential excursion of up to 1.8 mV from about 15 to 37 ns that the IF nodes of the core do not show (0.05 mV), and the measurement window of the last 24 LO periods before 40 ns catches its end. A termination of exactly 50 ohm, which leaves the schematic symmetric, gives an excursion of the same size and the opposite sign, so it grows from numerical noise. With a 2 ps step, or with trapezoidal integration, it does not appear, and with the 4 ps step windows ending at 45 ns or later read -115 dB or better. The 4 ps step was chosen on mismatch samples (Numerical floor of a mismatch sample), and on the mismatch-free circuit at this point it is not accurate enough. The ripple's path was not changed, because the remaining figure does not come from it.
 
-The conversion gain at ff (`signoff sim signoff/fatmixer.toml convert --corner ff --at code=0`, extracted) is 6.98 dB, against 6.97 dB in run E. With three mismatch samples at tt (`--samples 3`) the iso row holds at -85.2 dB at worst, and every sample gains 16.4 to 27.4 dB from its trim.
+The conversion gain at ff (`signoff sim signoff/fatmixer.toml convert --corner ff --at code=0`, extracted) is 6.98 dB, against 6.97 dB in run E. With three mismatch samples at tt (`--samples 3`) the iso row holds at -85.2 dB at worst, and every sample gains 16.4 to 27.4 dB from its trim. That worst figure is sample 3 at 1.98 V and 85 C (code 5), which reads -91.6 dB with a 2 ps step, so the step matters there too.
 
 The 5.73 by 0.5 um pair, simulated before the DRC run, gave -109.8, -108.2, -115.8, -108.9 and -95.4 dB at the same points on the extracted core and -100.2 dB at worst at tt_rlow.
 
