@@ -33,7 +33,8 @@ sigma: ctrl annotate
 trimsets: ctrl annotate
 	TRIM_SAMPLES=$(SAMPLES) signoff sim $(CONFIG) trimstats --corner tt --out build/trimsets
 
-# two samples of the signoff draw at ff, their mismatch scaled to a residue of 3.5 sigma
+# the two samples of the 96 at tt with the largest residue on either side (seeds 93 and 40),
+# their mismatch scaled at ff to a residue of 3.5 sigma
 stress: ctrl annotate
 	signoff sim $(CONFIG) stress --corner ff --out build/stress
 

@@ -17,6 +17,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIGMA = 8.67e-5
 STRESS = 3.5
 
+# the residue is not exactly proportional to the mismatch, so the factor is refined on zero-code runs
+SCALINGS = 5
+TOLERANCE = 0.03
+MAX_FACTOR = 4.0
+
 
 def scaled_header(header, seed, factor):
     """A mismatch sample's header with every mismatch term multiplied by factor."""
@@ -49,10 +54,21 @@ def held_values(text):
 
 
 def stress_sample(folder, header, seed):
-    """Scale the sample so that its zero-code residue is STRESS sigma, then trim it and hold the code."""
-    plain = trimstats.read_figures(run(folder / f"seed_{seed}_plain", scaled_header(header, seed, 1.0), "--zero-only"),
-                                   ("iso_zero_db",))
-    factor = STRESS * SIGMA / 10 ** (plain["iso_zero_db"] / 20)
+    """Scale the sample until its zero-code residue is STRESS sigma, then trim it and hold the code."""
+    target = STRESS * SIGMA
+    factor = 1.0
+    for attempt in range(SCALINGS):
+        zero = trimstats.read_figures(run(folder / f"seed_{seed}_zero_{attempt}", scaled_header(header, seed, factor),
+                                          "--zero-only"), ("iso_zero_db",))
+        magnitude = 10 ** (zero["iso_zero_db"] / 20)
+        if abs(magnitude / target - 1) <= TOLERANCE:
+            break
+        factor *= target / magnitude
+        if factor > MAX_FACTOR:
+            raise ValueError(f"seed {seed}: needs more than {MAX_FACTOR} times its mismatch, so its residue is not "
+                             f"linear enough in the mismatch to stand for a {STRESS} sigma sample")
+    else:
+        raise ValueError(f"seed {seed}: residue not within {TOLERANCE:.0%} of {STRESS} sigma after {SCALINGS} scalings")
     text = run(folder / f"seed_{seed}_scaled", scaled_header(header, seed, factor))
     figures = trimstats.read_figures(text, ("iso_zero_db", "trim_code"))
     return seed, factor, figures, held_values(text)
@@ -61,7 +77,7 @@ def stress_sample(folder, header, seed):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    seeds = [int(seed) for seed in os.environ.get("STRESS_SEEDS", "10,11").split(",")]
+    seeds = [int(seed) for seed in os.environ.get("STRESS_SEEDS", "93,40").split(",")]
 
     with ThreadPoolExecutor(len(seeds)) as pool:
         results = list(pool.map(lambda seed: stress_sample(folder, header, seed), seeds))

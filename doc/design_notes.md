@@ -91,3 +91,11 @@ The 5.73 by 0.5 um pair, simulated before the DRC run, gave -109.8, -108.2, -115
 ## Run time of the extracted core
 
 Magic extracts every drawn finger as its own transistor, so the first extracted core held 175 transistors against 36 in the schematic, and a 40 ns isolation run took 2.2 times as long. The annotated extraction now merges parallel fingers of one transistor into one device with nf, summing each junction on its own net. A merged device draws one mismatch sample over its whole area, which is what the sum of its fingers draws, and LVS merges the same fingers. Its runs take about as long as the schematic's.
+
+## Minor axis made of step scatter
+
+The residue's minor axis, 0.168 of the major one in run D, was the lever that the design review asked to halve. Run H repeated the zero-code residue of the same 96 seeds with an 8 ps step and 32 ns runs in place of 4 ps and 40 ns. The two runs differ sample by sample by 2.67e-5 of the LO rms, with 1.96e-5 along the residue's axis and 1.81e-5 across it, which is as large as the minor axis itself. With the 8 ps step the minor axis is 0.133 and the principal axis moves from -167.9 to -172.6 degrees, within 2.1 to 2.3 degrees of the full-scale injection at 8 ps (run I). Since the numerical error of a run at 8 ps cannot exceed the minor axis that it measures, the error at 4 ps is at least 1.5e-5 on each axis, and most of run D's minor axis and of its 7.6 degree axis error came from the simulation and not from the circuit. The isolation testbenches now use the 8 ps step (doc/trim.md, Numerical floor), which also takes a third of the time. The minor axis of the circuit remains unresolved below 1.1e-5.
+
+## A 3.5 sigma residue at ff
+
+The stress testbench (benches/stress.py, `make stress`) takes the two samples of the 96 at tt with the largest residue on either side of the trim axis (seeds 93 and 40, 3.06 and 2.59 sigma at tt), scales every mismatch of the sample at ff until its zero-code residue is 3.5 sigma of the tt residue within 3 %, trims it at 1.8 V and 27 C and holds the code at the four extremes. In run L seed 93 (scaled by 1.05) held -78.2 dB at worst and seed 40 (scaled by 1.42) -73.9 dB, at 1.98 V and -40 C, which misses the -78 dB aim and the specification's -75 dB. Both run into full scale (codes -15 and +15), which at ff is 2.5 to 2.6 sigma, and seed 40 is left at -80.2 dB at the trim point. At -40 C the residue grows faster than the full-scale injection. In the mismatch-free core at ff the code -15 injection moves by +4 % at 1.62 V and -40 C and by +32 % at 1.98 V and -40 C, while the residue of seed 11 moves by +26 % and +39 % and turns by up to 32 degrees (run K, with the earlier termination). The positive codes also turn by 8 to 15 degrees at ff above code 8 (run I). Mismatch scaled by more than about 3 times is not a fair stand-in, because the residue stops being proportional to it (seed 3 of the signoff draw moved by 2.8 dB for 9 % more scaling, and seed 10 fell by 7.9 dB when its scaling rose from 3.1 to 4.7), so the testbench refuses factors above 4. More full scale at ff alone would leave the cold drift near -78 dB. The drift comes from the bank. Each switch is 6.6 times its segment, so a bit adds r/(1 + ron/r) to the string, and the injection follows about 87 % of any change of the switches' on-resistance, which falls at low temperature and at high supply, where the decoder drives their gates harder. The residue instead follows the pair's gm/ID, which rises at low temperature and hardly moves with supply. Steps that do not depend on the on-resistance need switches far below their segments, about 0.5 ohm for the 4.24 ohm LSB segment, or 1.5 mm of width against 27.6 um now, so the fix is a change of the bank's design rather than of its sizes. It is not done, and the case stays in signoff/pending.
