@@ -71,3 +71,36 @@ In the isolation testbench on the extracted core without mismatch, the held valu
 ## Run time of the extracted core
 
 Magic extracts every drawn finger as its own transistor, so the first extracted core held 175 transistors against 36 in the schematic, and a 40 ns isolation run took 2.2 times as long. The annotated extraction now merges parallel fingers of one transistor into one device with nf, summing each junction on its own net. A merged device draws one mismatch sample over its whole area, which is what the sum of its fingers draws, and LVS merges the same fingers. Its runs take about as long as the schematic's.
+
+## Quad switch size and gate resistance
+
+Over the 96 samples of run D on the extracted core, the zero-code residue was 0.168 as wide across its principal axis as along it, and the axis lay 7.6 degrees from the full-scale injection. The decomposition put the largest across-axis terms in the quad switch thresholds, so the switches were enlarged from 16 by 0.15 um, first to 24 by 0.2 um and then to 32 by 0.2 um, with the gate resistors retuned for each size. The residue axes come from the trimstats testbench at tt with TRIM_ZERO_ONLY=1 and TRIM_SAMPLES=96 (seeds 1 to 96), the injection from the trimpath testbench at codes +15 and -15, each run with its own output folder under build/. The gap is the residue axis less the mean of the two injection angles.
+
+| Run | Core | Switches (um) | Gate resistor (ohm) | Minor to major | Residue axis (deg) | Injection at +15 and -15 (deg) | Gap (deg) |
+|---|---|---|---|---|---|---|---|
+| D and C (README) | E | 16 x 0.15 | 1082 | 0.168 | -167.9 | -175.5 | +7.6 |
+| quad_tp0, quad_tpe0 | S, E | 16 x 0.15 | 1082 | | | -170.4, -170.7 (S); -176.5, -176.1 (E) | |
+| quad_s1, quad_tp1 | S | 24 x 0.2 | 724 | 0.125 | -165.6 | -154.2, -154.0 | -11.5 |
+| quad_s1r, quad_tp1r | S | 24 x 0.2 | 1082 | 0.112 (24 samples) | -177.9 | -142.7, -142.2 | -35.5 |
+| quad_e1, quad_tpe1 | E | 24 x 0.2 | 724 | 0.158 | -168.3 | -144.2, -143.6 | -24.4 |
+| quad_s2, quad_tp2 | S | 32 x 0.2 | 418 | 0.151 | -157.3 | -158.2, -156.7 | +0.2 |
+| quad_e2, quad_tpe2 | E | 24 x 0.2 | 341 | 0.147 | -152.2 | -144.5, -148.5 | -5.7 |
+| sigma, quad_tpe3 | E | 24 x 0.2 | 219 | 0.146 | -146.0 | -146.3, -147.1 | +0.7 |
+
+The first 24 samples of quad_s1 give 0.096 and -167.4 degrees, against which quad_s1r is compared. The rows of runs quad_tp0 and quad_tpe0 were made on an export of the previous commit, to separate the effect of the quad from that of the tree since run C.
+
+The larger switches narrowed the minor axis far less than their threshold sigma (0.71 and 0.61 of the first switches) would suggest. 24 by 0.2 um gave 0.146 to 0.158 on the extracted core, and 32 by 0.2 um gave a wider minor axis than 24 by 0.2 um on the schematic. Between quad_s1 and quad_s2, which draw the same samples, each residue moved by 1.9e-5 of the LO rms beyond a common rotation, about the size of the minor axis itself and of the scatter of the transient (Numerical floor of a mismatch sample). The across-axis part is therefore not mostly the switch thresholds, and the aim of 0.08 was not reached. The third attempt allowed on the minor axis was not made. 24 by 0.2 um was kept, because it gave the narrower minor axis of the two sizes with less gate capacitance to drive.
+
+The injection measured at the IF pins turns with the quad. Going from 16 to 24 um (and from 1082 to 724 ohm) turned the full-scale injection of the extracted core by about 32 degrees and made it 22 to 24 % smaller, and on the schematic raising the gate resistor from 724 to 1082 ohm turned the injection by +11.6 degrees while the residue turned by -10.5 degrees. The schematic does not predict the gap on the extracted core (-11.5 against -24.4 degrees at 724 ohm), so the gate resistor was set on the extracted core. It is now 219 ohm, a 2 by 6.2 um res_generic_po whose heads of five licon are a third of the total. On the extracted core the residue axis then lies 0.7 degrees from the full-scale injection, and codes 2 to 15 lie within 4 degrees of it. Code 1 lies 8 to 12 degrees off, at a level where the transient does not resolve the angle.
+
+The smaller injection and a larger residue (-80.4 dB rms along the axis, against -81.2 dB in run D) leave the full scale (2.22e-4 of the LO, 10 % less than before) at about 2.3 sigma at tt instead of 2.84.
+
+Conversion gain, power and headroom from the convert testbench at code zero on the extracted core, against run E, are:
+
+| Corner | Gain | Power | Tail Vds | Pair Vds, least | Quad source |
+|---|---|---|---|---|---|
+| tt | 9.72 dB (9.22) | 2.69 mW (2.69) | 229 mV (229) | 246 mV (232) | 631 mV (591) |
+| ss | 11.66 dB (11.17) | 2.32 mW (2.32) | 226 mV (226) | 229 mV (197) | 617 mV (552) |
+| ff | 7.58 dB (6.97) | 3.04 mW (3.04) | 221 mV (222) | 231 mV (250) | 601 mV (602) |
+
+On the schematic the gain at ff is 8.30 dB. The pair headroom at ff is 19 mV lower, because the sharper commutation deepens the dips of the quad sources. The mismatch-free floor (isolation testbench at tt with --samples 0) reads -97.5 dB at 1.62 V and -40 C and -98.6 dB at 1.98 V and -40 C, against -100.9 and -98.6 dB on the previous commit, so its worst held value is 1.1 dB worse.

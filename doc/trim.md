@@ -41,7 +41,7 @@ The kit's res_generic_po model has no contact resistance, and a capacitance-only
 | Resistor | w, l (um) | licon and mcon a head | Head (ohm) | Body (ohm) | Drawn total (ohm) | Schematic (ohm) |
 |---|---|---|---|---|---|---|
 | second-gate termination | 10, 8 | 29, 27 | 5.73 | 38.78 | 50.24 | 50.24 |
-| quad gate resistors | 1, 18 | 2, 2 | 81.23 | 919.07 | 1081.54 | 1081.57 |
+| quad gate resistors | 2, 6.2 | 5, 5 | 32.84 | 153.72 | 219.41 | 219.42 |
 | bank bit 0 | 45, 1.6 | 66, 62 | 2.52 | 1.72 | 4.24 | 4.24 |
 | bank bit 1 | 22.5, 1.6 | 66, 62 | 2.52 | 3.44 | 8.47 | 8.47 |
 | bank bit 2 | 22.5, 3.2 | 66, 62 | 2.52 | 6.87 | 16.95 | 16.95 |
@@ -87,7 +87,7 @@ The residue testbench (benches/residue.py, `make residue`) runs the mismatch-fre
 
 Every other term (trim capacitors and switches, load bodies and capacitors, the coupling capacitors, gate bias resistors, the LO coupling capacitors and resistors, and the follower sinks) is below -119 dB. The power sum is -81.7 dB along the trim axis and -100.2 dB across it (a ratio of 0.11), against -80.3 dB and -94.9 dB in 96 samples of the circuit before the pair was widened. Along the axis the terms account for the samples within 1.5 dB. Across it they account for about half the sampled power.
 
-The quad switch terms are the least certain. A single switch at one sigma moves by about 1.4e-5 of the LO between 40 and 80 ns of one run, and a plus and a minus offset leave residues of the same sign, so part of their effect is of even order and a linear term does not represent it. The bank segments lie 17 to 27 degrees off the axis because a small change of the standing resistance acts along the local slope of the injection against R and not along the full-scale chord. Larger quad switches (24 um by 0.2 um, 35 % less threshold sigma) are the next step against the across-axis part, at the cost of twice the gate capacitance and a new gate resistor. They are not tried yet.
+The quad switch terms are the least certain. A single switch at one sigma moves by about 1.4e-5 of the LO between 40 and 80 ns of one run, and a plus and a minus offset leave residues of the same sign, so part of their effect is of even order and a linear term does not represent it. The bank segments lie 17 to 27 degrees off the axis because a small change of the standing resistance acts along the local slope of the injection against R and not along the full-scale chord. Larger quad switches (24 um by 0.2 um, 0.71 of the threshold sigma) narrowed the across-axis part much less than that, and 32 um by 0.2 um not at all (doc/design_notes.md, Quad switch size and gate resistance). The decomposition above was made with the first switches.
 
 The kit draws only a threshold offset for nfet_01v8, scaled by the total width, the length and mult, so the oxide and voff terms that were planned do not exist in its models.
 
