@@ -125,6 +125,10 @@ Conversion gain, power and headroom from the convert testbench at code zero on t
 
 On the schematic the gain at ff is 8.30 dB. The pair headroom at ff is 19 mV lower, because the sharper commutation deepens the dips of the quad sources. The mismatch-free floor (isolation testbench at tt with --samples 0) reads -97.5 dB at 1.62 V and -40 C and -98.6 dB at 1.98 V and -40 C, against -100.9 and -98.6 dB on the previous commit, so its worst held value is 1.1 dB worse.
 
+The turn of the injection with the quad was numerical. With tight tolerances (run P in the README, doc/trim.md, Numerical floor) the full-scale injection of the mismatch-free core is 2.52e-4 of the LO at -171 degrees with these switches and their 219 ohm gate resistors, and 2.53e-4 at -172 degrees with the first ones, at 4 and 8 ps alike. The gate resistor was therefore set against an error of the simulation and not against the circuit.
+
+The larger switches were not kept. With the 8 ps step that the isolation testbenches now use (Minor axis made of step scatter), their residue axis read -141.3 degrees against a full-scale injection at -164 degrees, and at tt no sample of eleven gained 12 dB from its trim, the median gain was 7.6 dB and the mismatch-free floor -98.2 dB (run O in the README). The axis that the 219 ohm gate resistor had aligned at 4 ps does not hold at 8 ps, and at the testbenches' tolerances the larger switches leave a numerical error of 4.4e-5 on the full-scale injection against 1.1e-5 for the first ones. The quad is back to 16 by 0.15 um switches with 1.08 kohm gate resistors, and the ff gain that the larger switches gave (7.58 dB extracted) is given up, leaving 6.98 dB against the 6 dB limit. Both sizes count as attempts on the minor axis, neither of which the testbenches resolve.
+
 ## Minor axis made of step scatter
 
 The residue's minor axis, 0.168 of the major one in run D, was the lever that the design review asked to halve. Run H repeated the zero-code residue of the same 96 seeds with an 8 ps step and 32 ns runs in place of 4 ps and 40 ns. The two runs differ sample by sample by 2.67e-5 of the LO rms, with 1.96e-5 along the residue's axis and 1.81e-5 across it, which is as large as the minor axis itself. With the 8 ps step the minor axis is 0.133 and the principal axis moves from -167.9 to -172.6 degrees, within 2.1 to 2.3 degrees of the full-scale injection at 8 ps (run I). Since the numerical error of a run at 8 ps cannot exceed the minor axis that it measures, the error at 4 ps is at least 1.5e-5 on each axis, and most of run D's minor axis and of its 7.6 degree axis error came from the simulation and not from the circuit. The isolation testbenches now use the 8 ps step (doc/trim.md, Numerical floor), which also takes a third of the time. The minor axis of the circuit remains unresolved below 1.1e-5.

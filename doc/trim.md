@@ -40,7 +40,7 @@ The kit's res_generic_po model has no contact resistance, and a capacitance-only
 
 | Resistor | w, l (um) | licon and mcon a head | Head (ohm) | Body (ohm) | Drawn total (ohm) | Schematic (ohm) |
 |---|---|---|---|---|---|---|
-| quad gate resistors | 2, 6.2 | 5, 5 | 32.84 | 153.72 | 219.41 | 219.42 |
+| quad gate resistors | 1, 18 | 2, 2 | 81.23 | 919.07 | 1081.54 | 1081.57 |
 | bank bit 0 | 45, 1.6 | 66, 62 | 2.52 | 1.72 | 4.24 | 4.24 |
 | bank bit 1 | 22.5, 1.6 | 66, 62 | 2.52 | 3.44 | 8.47 | 8.47 |
 | bank bit 2 | 22.5, 3.2 | 66, 62 | 2.52 | 6.87 | 16.95 | 16.95 |
@@ -86,7 +86,7 @@ The residue testbench (benches/residue.py, `make residue`) runs the mismatch-fre
 
 Every other term (trim capacitors and switches, load bodies and capacitors, the coupling capacitors, gate bias resistors, the LO coupling capacitors and resistors, and the follower sinks) is below -119 dB. The power sum is -81.7 dB along the trim axis and -100.2 dB across it (a ratio of 0.11), against -80.3 dB and -94.9 dB in 96 samples of the circuit before the pair was widened. Along the axis the terms account for the samples within 1.5 dB. Across it they account for about half the sampled power.
 
-The quad switch terms are the least certain. A single switch at one sigma moves by about 1.4e-5 of the LO between 40 and 80 ns of one run, and a plus and a minus offset leave residues of the same sign, so part of their effect is of even order and a linear term does not represent it. The bank segments lie 17 to 27 degrees off the axis because a small change of the standing resistance acts along the local slope of the injection against R and not along the full-scale chord. Larger quad switches (24 um by 0.2 um, 0.71 of the threshold sigma) narrowed the across-axis part much less than that, and 32 um by 0.2 um not at all (doc/design_notes.md, Quad switch size and gate resistance). The decomposition above was made with the first switches.
+The quad switch terms are the least certain. A single switch at one sigma moves by about 1.4e-5 of the LO between 40 and 80 ns of one run, and a plus and a minus offset leave residues of the same sign, so part of their effect is of even order and a linear term does not represent it. The bank segments lie 17 to 27 degrees off the axis because a small change of the standing resistance acts along the local slope of the injection against R and not along the full-scale chord. Larger quad switches (24 um by 0.2 um, 0.71 of the threshold sigma) narrowed the across-axis part much less than that, and 32 um by 0.2 um not at all, within the testbenches' numerical error, and they were not kept (doc/design_notes.md, Quad switch size and gate resistance).
 
 The kit draws only a threshold offset for nfet_01v8, scaled by the total width, the length and mult, so the oxide and voff terms that were planned do not exist in its models.
 
@@ -98,7 +98,9 @@ The isolation testbenches now run 32 ns with Gear integration and an 8 ps step. 
 
 The phasor is a least-squares fit of the tone, its harmonics to the eighth, an offset and a ramp over the last 24 LO periods, so that the IF still settling at 32 ns does not leak into the bin. Over 60 ns runs of two samples the fitted phasor at 28 ns was within the step scatter of the one at 60 ns.
 
-At 8 ps the injection of the mismatch-free core is linear in code to 1 % (1.69e-5 of the LO for each LSB, run I) and its sign halves agree to 0.3 %. Trimmed figures below about -95 dB remain at the numerical floor, and a code chosen by the search at one step setting reads a few dB worse at another.
+At 8 ps the injection of the mismatch-free core with the first quad was linear in code to 1 % (1.69e-5 of the LO for each LSB, run I) and its sign halves agreed to 0.3 %. Trimmed figures below about -95 dB remain at the numerical floor, and a code chosen by the search at one step setting reads a few dB worse at another.
+
+The scatter comes from the simulator's tolerances and not from the step. With reltol 1e-6, vntol 1e-9 and chgtol 1e-18 (run P in the README), the full-scale injection of the mismatch-free core reads the same at 4 and 8 ps within 4e-6 of the LO, and the phasor holds within 3e-6 from window to window. It is 2.53e-4 at -172 degrees with the quad as built and 2.52e-4 at -171 degrees with the larger switches that were tried, so the quad hardly moves it. At the testbenches' reltol 1e-4 the injection with the larger switches reads 2.2e-4 at -148 degrees at 4 ps, 3.1e-4 at -164 degrees at 6 ps and 2.2e-4 at -164 degrees at 8 ps. The default chgtol of 1e-14 C is far above the charge on any node of the core, so the local truncation error never limits the step, and reltol 1e-4 lets the Newton iteration stop 120 uV from the solution on IF nodes that sit near 1.2 V, which is the size of the whole residue. Tighter reltol alone (1e-5 or 1e-6) or chgtol alone (1e-16 or 1e-17) at 8 ps still leaves about 1.5e-5. The tight settings take 30 to 40 times as long, so the isolation testbenches keep reltol 1e-4 and an 8 ps step. With the quad as built they read the full-scale injection within 1.1e-5 of the tight figure (2.50e-4 at -174.7 degrees) and the zero-code residue of sample 1 within 4e-6 of its tight figure, against 9e-6 at 4 ps. With the larger switches the full-scale injection was 4.4e-5 off, which is one reason why they were not kept. A zero-code residue still carries about 1e-5 to 2e-5 of numerical error, so the trim-axis and minor-axis figures are not resolved by these testbenches.
 
 ## Procedure
 
