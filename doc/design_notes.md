@@ -94,7 +94,14 @@ Magic extracts every drawn finger as its own transistor, so the first extracted 
 
 ## Quad switch size and gate resistance
 
-Over the 96 samples of run D on the extracted core, the zero-code residue was 0.168 as wide across its principal axis as along it, and the axis lay 7.6 degrees from the full-scale injection. The decomposition put the largest across-axis terms in the quad switch thresholds, so the switches were enlarged from 16 by 0.15 um, first to 24 by 0.2 um and then to 32 by 0.2 um, with the gate resistors retuned for each size. The residue axes come from the trimstats testbench at tt with TRIM_ZERO_ONLY=1 and TRIM_SAMPLES=96 (seeds 1 to 96), the injection from the trimpath testbench at codes +15 and -15, each run with its own output folder under build/. The gap is the residue axis less the mean of the two injection angles.
+Over the 96 samples of run D on the extracted core, the zero-code residue was 0.168 as wide across its principal axis as along it, and the axis lay 7.6 degrees from the full-scale injection. The decomposition put the largest across-axis terms in the quad switch thresholds, so the switches were enlarged from 16 by 0.15 um, first to 24 by 0.2 um and then to 32 by 0.2 um, with the gate resistors retuned for each size. None of the changes is kept, and the quad is as before (see the last paragraphs). The residue axes come from the trimstats testbench over seeds 1 to 96 at tt and the injection from the trimpath testbench at codes +15 and -15. The gap is the residue axis less the mean of the two injection angles. Each extracted run followed `make annotate`, and the runs were made with
+
+```
+TRIM_ZERO_ONLY=1 TRIM_SAMPLES=96 TRIM_WORKERS=3 signoff sim signoff/fatmixer.toml trimstats --corner tt [--schematic] --out build/RUN
+signoff sim signoff/fatmixer.toml trimpath --corner tt [--schematic] --out build/RUN
+```
+
+except quad_s1r (TRIM_SAMPLES=24, TRIM_WORKERS=2) and the last row (`TRIM_WORKERS=3 make sigma` and `TRIM_WORKERS=4 make trimsets`). The extracted runs of different drawings are not the same draws even with the same seeds, because the extraction orders the devices differently, so they compare only as statistics.
 
 | Run | Core | Switches (um) | Gate resistor (ohm) | Minor to major | Residue axis (deg) | Injection at +15 and -15 (deg) | Gap (deg) |
 |---|---|---|---|---|---|---|---|
@@ -105,17 +112,17 @@ Over the 96 samples of run D on the extracted core, the zero-code residue was 0.
 | quad_e1, quad_tpe1 | E | 24 x 0.2 | 724 | 0.158 | -168.3 | -144.2, -143.6 | -24.4 |
 | quad_s2, quad_tp2 | S | 32 x 0.2 | 418 | 0.151 | -157.3 | -158.2, -156.7 | +0.2 |
 | quad_e2, quad_tpe2 | E | 24 x 0.2 | 341 | 0.147 | -152.2 | -144.5, -148.5 | -5.7 |
-| sigma, quad_tpe3 | E | 24 x 0.2 | 219 | 0.146 | -146.0 | -146.3, -147.1 | +0.7 |
+| sigma and trimsets, quad_tpe3 | E | 24 x 0.2 | 219 | 0.146 | -146.0 | -146.3, -147.1 | +0.7 |
 
 The first 24 samples of quad_s1 give 0.096 and -167.4 degrees, against which quad_s1r is compared. The rows of runs quad_tp0 and quad_tpe0 were made on an export of the previous commit, to separate the effect of the quad from that of the tree since run C.
 
-The larger switches narrowed the minor axis far less than their threshold sigma (0.71 and 0.61 of the first switches) would suggest. 24 by 0.2 um gave 0.146 to 0.158 on the extracted core, and 32 by 0.2 um gave a wider minor axis than 24 by 0.2 um on the schematic. Between quad_s1 and quad_s2, which draw the same samples, each residue moved by 1.9e-5 of the LO rms beyond a common rotation, about the size of the minor axis itself and of the scatter of the transient (Numerical floor of a mismatch sample). The across-axis part is therefore not mostly the switch thresholds, and the aim of 0.08 was not reached. The third attempt allowed on the minor axis was not made. 24 by 0.2 um was kept, because it gave the narrower minor axis of the two sizes with less gate capacitance to drive.
+The larger switches narrowed the minor axis far less than their threshold sigma (0.71 and 0.61 of the first switches) would suggest. 24 by 0.2 um gave 0.146 to 0.158 on the extracted core, and 32 by 0.2 um gave a wider minor axis than 24 by 0.2 um on the schematic. Between quad_s1 and quad_s2, which draw the same samples, each residue moved by 1.9e-5 of the LO rms beyond a common rotation, about the size of the minor axis itself and of the scatter of the transient (Numerical floor of a mismatch sample). The across-axis part is therefore not mostly the switch thresholds, and the aim of 0.08 was not reached. The third attempt allowed on the minor axis was not made. Of the two sizes, 24 by 0.2 um gave the narrower minor axis with less gate capacitance to drive.
 
-The injection measured at the IF pins turns with the quad. Going from 16 to 24 um (and from 1082 to 724 ohm) turned the full-scale injection of the extracted core by about 32 degrees and made it 22 to 24 % smaller, and on the schematic raising the gate resistor from 724 to 1082 ohm turned the injection by +11.6 degrees while the residue turned by -10.5 degrees. The schematic does not predict the gap on the extracted core (-11.5 against -24.4 degrees at 724 ohm), so the gate resistor was set on the extracted core. It is now 219 ohm, a 2 by 6.2 um res_generic_po whose heads of five licon are a third of the total. On the extracted core the residue axis then lies 0.7 degrees from the full-scale injection, and codes 2 to 15 lie within 4 degrees of it. Code 1 lies 8 to 12 degrees off, at a level where the transient does not resolve the angle.
+The injection measured at the IF pins turns with the quad. Going from 16 to 24 um (and from 1082 to 724 ohm) turned the full-scale injection of the extracted core by about 32 degrees and made it 22 to 24 % smaller, and on the schematic raising the gate resistor from 724 to 1082 ohm turned the injection by +11.6 degrees while the residue turned by -10.5 degrees. The schematic does not predict the gap on the extracted core (-11.5 against -24.4 degrees at 724 ohm), so the gate resistor was set on the extracted core, to 219 ohm (a 2 by 6.2 um res_generic_po whose heads of five licon are a third of the total). On the extracted core the residue axis then lay 0.7 degrees from the full-scale injection, and codes 2 to 15 lay within 4 degrees of it. Code 1 lay 8 to 12 degrees off, at a level where the transient does not resolve the angle.
 
-The smaller injection and a larger residue (-80.4 dB rms along the axis, against -81.2 dB in run D) leave the full scale (2.22e-4 of the LO, 10 % less than before) at about 2.3 sigma at tt instead of 2.84.
+The smaller injection and a larger residue (-80.4 dB rms along the axis, against -81.2 dB in run D) left the full scale (2.22e-4 of the LO, 10 % less than before) at about 2.3 sigma at tt instead of 2.84.
 
-Conversion gain, power and headroom from the convert testbench at code zero on the extracted core, against run E, are:
+With 24 by 0.2 um switches and 219 ohm, conversion gain, power and headroom from the convert testbench at code zero on the extracted core, against run E, were:
 
 | Corner | Gain | Power | Tail Vds | Pair Vds, least | Quad source |
 |---|---|---|---|---|---|
@@ -123,11 +130,17 @@ Conversion gain, power and headroom from the convert testbench at code zero on t
 | ss | 11.66 dB (11.17) | 2.32 mW (2.32) | 226 mV (226) | 229 mV (197) | 617 mV (552) |
 | ff | 7.58 dB (6.97) | 3.04 mW (3.04) | 221 mV (222) | 231 mV (250) | 601 mV (602) |
 
-On the schematic the gain at ff is 8.30 dB. The pair headroom at ff is 19 mV lower, because the sharper commutation deepens the dips of the quad sources. The mismatch-free floor (isolation testbench at tt with --samples 0) reads -97.5 dB at 1.62 V and -40 C and -98.6 dB at 1.98 V and -40 C, against -100.9 and -98.6 dB on the previous commit, so its worst held value is 1.1 dB worse.
+These come from `signoff sim signoff/fatmixer.toml convert --corner CORNER --at code=0 --out build/quad_cv_CORNER`. With --schematic the convert testbench stops at its headroom lines, because it probes the tail by its extracted name (xgm_tail), so the schematic gain at ff was read from cg_db in the run's log. It was 8.30 dB, and it was 8.06 dB with the 724 ohm gate resistor. The gain of the 32 um switches was not measured. The pair headroom at ff was 19 mV lower while the mean of the quad sources was unchanged, probably because the stronger gate drive deepens their dips. The mismatch-free floor (`signoff sim signoff/fatmixer.toml isolation --corner tt --samples 0 --out build/quad_floor`) read -97.5 dB at 1.62 V and -40 C and -98.6 dB at 1.98 V and -40 C, against -100.9 and -98.6 dB on the previous commit, so its worst held value was 1.1 dB worse. The drawn core passed `make heads` and signoff/core.toml (coupling asymmetry 0.037 fF at ff), and it measured 149.9 by 129.4 um.
+
+The trim search over the same 96 samples (trimsets) then failed although the axes agreed. The median isolation improved by only 8.3 dB, against 16.8 dB in run D, and 0.9 % of random sets of 11 samples reached a median gain of 12 dB (median of the sets 8.1 dB, tenth percentile 6.3 dB), against 88 %. The trimmed value of a sample tracks its zero-code value about 8 to 10 dB lower (for example -76.4 to -86.1 dB and -79.2 to -89.0 dB), which is what an injection about 20 degrees off that sample's residue would leave. The trimpath testbench measures the injection on the mismatch-free circuit, and since the injection turns with the quad, a sample whose pair and switches are unbalanced is likely to see its own injection angle. Agreement of the two axes in these testbenches is therefore no proof of trim gain, and every change to the quad must be judged on the trim search itself.
+
+A short check with 24 by 0.2 um switches and the 724 ohm resistor of run quad_e1 (`TRIM_SAMPLES=11 TRIM_WORKERS=4 signoff sim signoff/fatmixer.toml trimstats --corner tt --out build/quad_t11_r724`, 11 samples with the search) gave a median gain of 18.4 dB, although its axes lay 24 degrees apart. The drawn core passed signoff/core.toml with it (coupling asymmetry 0.043 fF). This single set of 11 samples does not settle the rate over sets, and the 96-sample run was not made for lack of time. The same core loses elsewhere. The least pair Vds at ff falls to 212 mV (250 mV in run E) with a gain of 7.24 dB, and at tt and ss the pair reads 225 and 207 mV. The mismatch-free floor reads -94.0 dB at 1.98 V and -40 C and -99.9 dB at 1.62 V and -40 C, 4.6 dB worse than the previous commit at its worst held value (runs quad_cv_tt_r724, quad_cv_ss_r724, quad_cv_ff_r724 and quad_floor_r724, made with the commands above).
+
+The quad therefore stays at 16 by 0.15 um with 1082 ohm of gate resistance. 24 by 0.2 um with about 724 ohm would need the 96-sample trim search to beat the 88 % of sets of run D, and its floor and its pair headroom at ff to be recovered, before it could be taken.
 
 The turn of the injection with the quad was numerical. With tight tolerances (run P in the README, doc/trim.md, Numerical floor) the full-scale injection of the mismatch-free core is 2.52e-4 of the LO at -171 degrees with these switches and their 219 ohm gate resistors, and 2.53e-4 at -172 degrees with the first ones, at 4 and 8 ps alike. The gate resistor was therefore set against an error of the simulation and not against the circuit.
 
-The larger switches were not kept. With the 8 ps step that the isolation testbenches now use (Minor axis made of step scatter), their residue axis read -141.3 degrees against a full-scale injection at -164 degrees, and at tt no sample of eleven gained 12 dB from its trim, the median gain was 7.6 dB and the mismatch-free floor -98.2 dB (run O in the README). The axis that the 219 ohm gate resistor had aligned at 4 ps does not hold at 8 ps, and at the testbenches' tolerances the larger switches leave a numerical error of 4.4e-5 on the full-scale injection against 1.1e-5 for the first ones. The quad is back to 16 by 0.15 um switches with 1.08 kohm gate resistors, and the ff gain that the larger switches gave (7.58 dB extracted) is given up, leaving 6.98 dB against the 6 dB limit. Both sizes count as attempts on the minor axis, neither of which the testbenches resolve.
+The 8 ps step that the isolation testbenches now use (Minor axis made of step scatter) gives the same verdict. There the residue axis of the larger switches read -141.3 degrees against a full-scale injection at -164 degrees, and at tt no sample of eleven gained 12 dB from its trim, the median gain was 7.6 dB and the mismatch-free floor -98.2 dB (run O in the README). The axis that the 219 ohm gate resistor had aligned at 4 ps does not hold at 8 ps, and at the testbenches' tolerances the larger switches leave a numerical error of 4.4e-5 on the full-scale injection against 1.1e-5 for the first ones. The ff gain that the larger switches gave (7.58 dB extracted) is given up, leaving 6.98 dB against the 6 dB limit. Both sizes count as attempts on the minor axis, neither of which the testbenches resolve.
 
 ## Minor axis made of step scatter
 

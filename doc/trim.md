@@ -50,18 +50,20 @@ The heads are entered at their typical value. The kit's licon resistance rises t
 
 ## Residue and range
 
-The figures below come from the isolation, trimstats and trimpath testbenches on the extracted core, with the names of the runs in the README.
+The figures below come from the trimpath, trimstats and stress testbenches on the extracted core with the 8 ps step, with the names of the runs in the README. The sigma is that of the 96 zero-code residues at tt (run Q), 8.42e-5 of the LO along their principal axis.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Full-scale injection (code 15), of the LO | 2.46e-4 | 2.72e-4 | 2.25e-4 |
-| Full scale in sigma of the tt residue | 2.84 | 3.14 | 2.59 |
-| LSB in sigma of the tt residue | 0.19 | 0.21 | 0.17 |
-| Injection angle, codes 1 to 15 (degrees) | -178.1 to -170.5 | -173.4 to -169.0 | -176.4 to -173.3 |
+| Full-scale injection (code 15 and code -15), of the LO | 2.52e-4 | 2.86e-4 | 2.05e-4 and 2.28e-4 |
+| Full scale in sigma of the tt residue | 2.99 | 3.39 | 2.44 and 2.71 |
+| LSB in sigma of the tt residue | 0.20 | 0.23 | 0.16 to 0.18 |
+| Injection angle of the negative codes 1 to 15 (degrees) | 3.5 to 6.8 | -0.6 to 3.2 | 7.5 to 20.1 |
 
-Over 96 samples at tt (seeds 1 to 96, `make trimsets`, run D in the README) the zero-code residue has an rms of -81.2 dB (8.67e-5 of the LO) along its principal axis, which lies at -167.9 degrees, and 0.168 of that across it, with a median magnitude of -84.2 dB. The full-scale injection at tt lies at -175.5 degrees, 7.6 degrees from that axis, against an aim of 2 degrees. The same run trims every sample with the production procedure. The median isolation improves by 16.8 dB over the 96 samples, and over 10,000 random sets of 11 samples the median gain is 16.8 dB at the median and 11.6 dB at the tenth percentile, with 88 % of the sets at 12 dB or more against an aim of 95 %. The injection angles were measured with trimpath on the mismatch-free extracted core at 1.8 V and 27 C (run C in the README), and the sigma is that of the 96 samples.
+The positive codes lie within 0.05 degree of 180 degrees from the negative ones at tt and ss, and up to 3.3 degrees from it at ff (run R). The injection is linear in code to 0.8 % at tt and 1.5 % at ss. At ff it turns by 13 to 15 degrees from code 1 to code 15 and the two signs differ by 10 % at full scale.
 
-A sample beyond full scale is left partly trimmed. At ff, where the injection is smallest, full scale is 2.59 sigma, so a residue of 3.5 sigma would be left near 0.9 sigma, about -82 dB before the drift of the held code. This is an estimate from these figures; the isolation testbench has not been run on such a residue.
+Over 96 samples at tt (seeds 1 to 96, `make trimsets`, run Q) the zero-code residue has an rms of -81.5 dB along its principal axis, which lies at -170.8 degrees, and 0.156 of that across it, with a median magnitude of -85.3 dB. The full-scale injection lies at -175.1 degrees, 4.4 degrees from that axis, against an aim of 2 degrees. The same run trims every sample with the production procedure. The median isolation improves by 15.8 dB over the 96 samples, and over 10,000 random sets of 11 samples the median gain is 15.9 dB at the median and 12.3 dB at the tenth percentile, with 91.6 % of the sets at 12 dB or more against an aim of 95 %. Both the axis angle and the minor axis are within the numerical error of the testbenches (Numerical floor). The same seeds gave 2.1 degrees and 0.133 before the second gate's termination was changed (runs H and I), which moved the mismatch-free circuit by about 1e-5 of the LO.
+
+A sample beyond full scale is left partly trimmed, and its held code drifts with supply and temperature. The stress testbench (`make stress`, run L) scales the two samples with the largest residue on either side of the axis (seeds 93 and 40) at ff to a residue of 3.5 sigma, trims them at 1.8 V and 27 C and holds the code. Seed 93 holds -78.2 dB at worst and seed 40 -73.9 dB, both at -40 C, so a residue of 3.5 sigma on the positive side misses the -75 dB limit at ff (doc/design_notes.md, A 3.5 sigma residue at ff).
 
 The trim axis is the direction of the full-scale injection. The residue's principal axis is taken from the 96 zero-code samples, and the minor axis is its rms across that axis.
 
