@@ -82,7 +82,8 @@ was measured on that circuit.
      - Full scale is 4 sigma at typical with an LSB of a fifteenth of it. Full scale stays above 3 sigma
        at ff and the LSB under 0.5 sigma at ss. Revised by F2: full scale is near 3 sigma at typical,
        so that the LSB is near 0.2 sigma, and a 3.5 sigma residue must still hold under -78 dB at ff.
-     - trimpath at tt, ss and ff, full scale and LSB in sigma recorded in doc/trim.md
+     - trimpath at tt, ss and ff, full scale and LSB in sigma recorded in doc/trim.md, and ``make
+       stress`` for the 3.5 sigma residue, which misses at -40 C (pending item stress-3.5-sigma)
    * - R10
      - Neighbours taken in raw 5-bit order cross the sign boundary.
      - minor
@@ -130,9 +131,10 @@ was measured on that circuit.
    * - F3
      - The principal axis of the sampled residue lay 5.6 degrees from the injection's axis.
      - serious
-     - The quad gate resistance, which sets the commutation delay, is tuned so that the residue's axis
-       meets the injection's. The angle is only partly resolved, because the transient that measures
-       it does not converge with the time step at that level (pending item iso-numerics).
+     - The isolation testbenches run at an 8 ps step, where most of the angle turned out to be
+       numerical: the axes now lie 2.1 to 4.4 degrees apart. At the testbenches' tolerances the
+       angle is uncertain by several degrees, and with tight tolerances the quad hardly moves the
+       injection, so the gate resistance is left as it was (pending items trim-axis and iso-numerics).
      - trimpath at tt beside the residue axis of ``make trimsets``
    * - F4
      - In 200 draws of the four T networks the step error was 0.9 LSB rms at the 7-to-8 transition
@@ -147,8 +149,10 @@ was measured on that circuit.
        reach, from a source not known.
      - serious
      - A sensitivity testbench gives the phasor of every mismatch term for one sigma of its source.
-       The largest terms off the axis are the quad switch thresholds and the bank segments. Larger quad
-       switches are the next step and are not tried yet (pending item residue-minor-axis).
+       The largest terms off the axis are the quad switch thresholds and the bank segments. Two larger
+       quad switches did not narrow the minor axis beyond the testbenches' numerical error, which is
+       as large as the minor axis itself, and lost the trim, so they were not kept (pending item
+       residue-minor-axis).
      - residue testbench at tt (``make residue``) beside ``make trimsets``
    * - F6
      - Conversion gain at ff was 6.72 dB on the schematic, 0.72 dB over the limit before extraction.

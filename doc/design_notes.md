@@ -62,7 +62,7 @@ The convert testbench at ff (1.98 V, 85 C, low resistors) gave 6.72 dB on the sc
 
 ## Numerical floor of a mismatch sample
 
-The zero-code residue of one mismatch sample (seed 2, tt, first-cut bank) does not converge with the time step. With Gear integration it read -80.0, -77.3, -78.8, -80.3 and -79.7 dB at maximum steps of 4, 2, 1, 0.5 and 0.25 ps, and -82.8 dB with trapezoidal integration at 0.5 ps. The phasors scatter by about 2.5e-5 of the LO (-92 dB) around their mean, and the scatter does not shrink with the step. With the bank switches removed from the deck, the 1 ps and 2 ps results differ by only 6e-6. The switches of the banks are the source. Their drain-source voltage passes through zero twice in every LO period, and the likely mechanism is the model's exchange of source and drain at that point with unequal charges (the kit's nfet uses capmod 2 with xpart 0), which would inject a charge at each crossing that does not shrink with the step. In the mismatch-free circuit the four T networks make the same error and it cancels (floor near -110 dB), but in a mismatch sample it does not. No circuit change removes it, because every switch that carries the LO current crosses zero. On the extracted core the code-8 injection of the mismatch-free circuit read between 1.5e-4 and 3.4e-4 of the LO at steps between 1 and 4 ps, against 2.2e-4 in an AC analysis with the quad at rest, and neither reltol 1e-6, nor a step that divides the LO half period exactly, nor the bank switches replaced by resistors removed the scatter, so the switches are not its only source. Trimmed isolation figures near or below -92 dB are therefore at the numerical floor of the simulation. The isolation testbenches now use a 4 ps step, which is no less accurate than a finer one, gives the smoothest injection against code of the steps tried, and halves the run time.
+The zero-code residue of one mismatch sample (seed 2, tt, first-cut bank) does not converge with the time step. With Gear integration it read -80.0, -77.3, -78.8, -80.3 and -79.7 dB at maximum steps of 4, 2, 1, 0.5 and 0.25 ps, and -82.8 dB with trapezoidal integration at 0.5 ps. The phasors scatter by about 2.5e-5 of the LO (-92 dB) around their mean, and the scatter does not shrink with the step. With the bank switches removed from the deck, the 1 ps and 2 ps results differ by only 6e-6. The switches of the banks are the source. Their drain-source voltage passes through zero twice in every LO period, and the likely mechanism is the model's exchange of source and drain at that point with unequal charges (the kit's nfet uses capmod 2 with xpart 0), which would inject a charge at each crossing that does not shrink with the step. In the mismatch-free circuit the four T networks make the same error and it cancels (floor near -110 dB), but in a mismatch sample it does not. No circuit change removes it, because every switch that carries the LO current crosses zero. On the extracted core the code-8 injection of the mismatch-free circuit read between 1.5e-4 and 3.4e-4 of the LO at steps between 1 and 4 ps, against 2.2e-4 in an AC analysis with the quad at rest, and neither reltol 1e-6, nor a step that divides the LO half period exactly, nor the bank switches replaced by resistors removed the scatter, so the switches are not its only source. Trimmed isolation figures near or below -92 dB are therefore at the numerical floor of the simulation. The isolation testbenches then used a 4 ps step, which was no less accurate than a finer one, gave the smoothest injection against code of the steps tried, and halved the run time. They were later moved to 8 ps (Minor axis made of step scatter), and the scatter was traced to the simulator's tolerances (doc/trim.md, Numerical floor).
 
 ## Termination against temperature
 
@@ -82,7 +82,7 @@ The table gives the isolation of the mismatch-free circuit at its trimmed code f
 | 1.98 V, -40 C | -102.6 dB | -121.4 dB | -106.1 dB | -113.6 dB | -101.8 dB | -101.0 dB |
 | 1.98 V, 85 C | -92.4 dB | -90.3 dB | -98.7 dB | -110.5 dB | -103.2 dB | -103.1 dB |
 
-The cold end, -98.6 dB on the extracted core in run E, is now -106.1 dB. The figure at 1.98 V and 85 C is numerical and does not come from the termination. In an 80 ns run of that point with the 4 ps step, the IF pins carry a differential excursion of up to 1.8 mV from about 15 to 37 ns that the IF nodes of the core do not show (0.05 mV), and the measurement window of the last 24 LO periods before 40 ns catches its end. A termination of exactly 50 ohm, which leaves the schematic symmetric, gives an excursion of the same size and the opposite sign, so it grows from numerical noise. With a 2 ps step, or with trapezoidal integration, it does not appear, and with the 4 ps step windows ending at 45 ns or later read -115 dB or better. The 4 ps step was chosen on mismatch samples (Numerical floor of a mismatch sample), and on the mismatch-free circuit at this point it is not accurate enough. The ripple's path was not changed, because the remaining figure does not come from it.
+The cold end, -98.6 dB on the extracted core in run E, is now -106.1 dB. The figure at 1.98 V and 85 C is numerical and does not come from the termination. In an 80 ns run of that point with the 4 ps step, the IF pins carry a differential excursion of up to 1.8 mV from about 15 to 37 ns that the IF nodes of the core do not show (0.05 mV), and the measurement window of the last 24 LO periods before 40 ns catches its end. A termination of exactly 50 ohm, which leaves the schematic symmetric, gives an excursion of the same size and the opposite sign, so it grows from numerical noise. With a 2 ps step, or with trapezoidal integration, it does not appear, and with the 4 ps step windows ending at 45 ns or later read -115 dB or better. The 4 ps step was chosen on mismatch samples (Numerical floor of a mismatch sample), and on the mismatch-free circuit at this point it is not accurate enough. The ripple's path was not changed, because the remaining figure does not come from it. With the 8 ps step and 32 ns runs that the isolation testbenches now use, the extracted mismatch-free circuit reads -109.5, -106.9, -114.2, -102.5 and -113.4 dB at the trim point, 1.62 V and -40 C, 1.62 V and 85 C, 1.98 V and -40 C, and 1.98 V and 85 C (runs M and T in the README), so the floor row is met with 2.5 dB to spare. At the crossings with the passives at their corners it reads -99.5 to -99.6 dB (run N), because the termination follows the passives while the RF source does not.
 
 The conversion gain at ff (`signoff sim signoff/fatmixer.toml convert --corner ff --at code=0`, extracted) is 6.98 dB, against 6.97 dB in run E. With three mismatch samples at tt (`--samples 3`) the iso row holds at -85.2 dB at worst, and every sample gains 16.4 to 27.4 dB from its trim. That worst figure is sample 3 at 1.98 V and 85 C (code 5), which reads -91.6 dB with a 2 ps step, so the step matters there too.
 

@@ -108,4 +108,4 @@ The scatter comes from the simulator's tolerances and not from the step. With re
 
 The production procedure is fatmixer/trim.py, and the isolation testbench runs the same code. It works in signed magnitude from -15 to +15 and maps to TRIM4..TRIM0 only at the pins (positive codes set TRIM4). With RF off it measures the complex feedthrough at codes 0, +15 and -15. Each measurement is a single-bin DFT of IFP - IFN and of LOP - LON at f_LO over the last 24 whole LO periods of the record, and the feedthrough is their ratio. The procedure then interpolates linearly on each side to the real code that minimises the magnitude of the interpolated feedthrough, keeps the side with the smaller prediction, rounds it, measures that code and its two neighbours, and keeps the best. It takes at most six measurements. The code is found at 1.8 V and 27 C and then held.
 
-In the isolation testbench each measurement is a 40 ns transient in one ngspice session a sample, with alterparam and reset between codes and supplies, which keep the sample's mismatch draw. The session sends the kit's compatibility lines before it reads the deck, so that its samples are those of the plain decks.
+In the isolation testbench each measurement is a 32 ns transient with an 8 ps step in one ngspice session a sample, with alterparam and reset between codes and supplies, which keep the sample's mismatch draw. The session sends the kit's compatibility lines before it reads the deck, so that its samples are those of the plain decks.
