@@ -132,9 +132,10 @@ was measured on that circuit.
      - The principal axis of the sampled residue lay 5.6 degrees from the injection's axis.
      - serious
      - The isolation testbenches run at an 8 ps step, where most of the angle turned out to be
-       numerical: the axes now lie 2.1 to 4.4 degrees apart. At the testbenches' tolerances the
-       angle is uncertain by several degrees, and with tight tolerances the quad hardly moves the
-       injection, so the gate resistance is left as it was (pending items trim-axis and iso-numerics).
+       numerical: the axes lie 2.1 to 4.4 degrees apart at the testbenches' tolerances, and with
+       tight tolerances 16 samples put the residue's axis on the injection's. The quad hardly moves
+       the injection, so the gate resistance is left as it was (pending items trim-axis and
+       iso-numerics).
      - trimpath at tt beside the residue axis of ``make trimsets``
    * - F4
      - In 200 draws of the four T networks the step error was 0.9 LSB rms at the 7-to-8 transition
@@ -151,8 +152,8 @@ was measured on that circuit.
      - A sensitivity testbench gives the phasor of every mismatch term for one sigma of its source.
        The largest terms off the axis are the quad switch thresholds and the bank segments. Two larger
        quad switches did not narrow the minor axis beyond the testbenches' numerical error, which is
-       as large as the minor axis itself, and lost the trim, so they were not kept (pending item
-       residue-minor-axis).
+       as large as the minor axis itself, and lost the trim, so they were not kept. With tight
+       tolerances 16 samples give a minor axis of 0.060 (pending item residue-minor-axis).
      - residue testbench at tt (``make residue``) beside ``make trimsets``
    * - F6
      - Conversion gain at ff was 6.72 dB on the schematic, 0.72 dB over the limit before extraction.
