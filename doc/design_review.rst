@@ -133,7 +133,7 @@ was measured on that circuit.
      - serious
      - The isolation testbenches run at an 8 ps step, where most of the angle turned out to be
        numerical: the axes lie 2.1 to 4.4 degrees apart at the testbenches' tolerances, and with
-       tight tolerances 16 samples put the residue's axis on the injection's. The quad hardly moves
+       tight tolerances 32 samples put the residue's axis within about 1 degree of the injection's. The quad hardly moves
        the injection, so the gate resistance is left as it was (pending items trim-axis and
        iso-numerics).
      - trimpath at tt beside the residue axis of ``make trimsets``
@@ -153,7 +153,7 @@ was measured on that circuit.
        The largest terms off the axis are the quad switch thresholds and the bank segments. Two larger
        quad switches did not narrow the minor axis beyond the testbenches' numerical error, which is
        as large as the minor axis itself, and lost the trim, so they were not kept. With tight
-       tolerances 16 samples give a minor axis of 0.060 (pending item residue-minor-axis).
+       tolerances 32 samples give a minor axis of 0.053 (pending item residue-minor-axis).
      - residue testbench at tt (``make residue``) beside ``make trimsets``
    * - F6
      - Conversion gain at ff was 6.72 dB on the schematic, 0.72 dB over the limit before extraction.

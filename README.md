@@ -55,8 +55,8 @@ Every figure below names the run that made it and whether it comes from the extr
 | Q | `make trimsets` with the 8 ps step | 1bca088 |
 | R | trimpath at tt, ss and ff with the 8 ps step | 1bca088 |
 | S | `make crossings` without its isolation part: convert, powerdown and wakeup at the six crossings | 1bca088 |
-| T | `bash .ci/run` on a fresh clone, with an empty HOME and environment, no standard input and a read-only copy of shared/ beside it | 1bca088 |
-| U | the zero-code residue of seeds 1 to 16 at tt from run Q's decks with reltol 1e-6, vntol 1e-9 and chgtol 1e-18 at 8 ps | 1bca088 |
+| T | `bash .ci/run` on a fresh clone, with an empty HOME and environment, no standard input and a read-only copy of shared/ beside it; repeated on 3a6eb7d with the same figures (14.9 minutes, 90 CPU minutes) | 1bca088 |
+| U | the zero-code residue of seeds 1 to 32 at tt from run Q's decks with reltol 1e-6, vntol 1e-9 and chgtol 1e-18 at 8 ps | 1bca088 |
 
 | Row | Limit | Figure | Where | From | Run | Status |
 |---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Isolation by corner in run T, over the 11 samples of each corner (the samples of
 | ss | -86.4 dB | -101.7 dB | -90.4 dB | 0.38 us |
 | ff | -84.4 dB | -99.1 dB | -81.1 dB | 0.29 us |
 
-Over the 96 samples of run Q the zero-code residue is -81.5 dB rms along its principal axis and 0.156 of that across it, and the median isolation improves by 15.8 dB. Over random sets of 11 of those samples, 91.6 % reach a median gain of 12 dB (aim 95 %). Full scale is 2.99 sigma at tt, 3.39 at ss and 2.44 to 2.71 at ff (run R). The isolation transient carries a numerical error of about 1.5e-5 of the LO at the testbenches' tolerances (doc/trim.md, Numerical floor), so trimmed figures below about -95 dB, the residue's minor axis and its angle to the injection are not resolved by them. With tight tolerances, 16 samples give a minor axis of 0.060 and a residue axis on the injection's (run U). A residue of 3.5 sigma at ff, trimmed and held, reads -73.9 dB at 1.98 V and -40 C on the positive side (run L), which misses the limit, because the bank's steps follow the on-resistance of its switches over supply and temperature (doc/design_notes.md, A 3.5 sigma residue at ff). Both stand in signoff/pending.
+Over the 96 samples of run Q the zero-code residue is -81.5 dB rms along its principal axis and 0.156 of that across it, and the median isolation improves by 15.8 dB. Over random sets of 11 of those samples, 91.6 % reach a median gain of 12 dB (aim 95 %). Full scale is 2.99 sigma at tt, 3.39 at ss and 2.44 to 2.71 at ff (run R). The isolation transient carries a numerical error of about 1.9e-5 of the LO at the testbenches' tolerances (doc/trim.md, Numerical floor), so trimmed figures below about -95 dB, the residue's minor axis and its angle to the injection are not resolved by them. With tight tolerances, 32 samples give a minor axis of 0.053 and a residue axis within about 1 degree of the injection's (run U). A residue of 3.5 sigma at ff, trimmed and held, reads -73.9 dB at 1.98 V and -40 C on the positive side (run L), which misses the limit, because the bank's steps follow the on-resistance of its switches over supply and temperature (doc/design_notes.md, A 3.5 sigma residue at ff). Both stand in signoff/pending.
 
 At the crossings of sweeps/crossings.toml (run S for convert at code zero, powerdown and wakeup, run N for the isolation testbench on three samples), every row that these testbenches hold is met with the core extracted, except the mismatch-free floor, which reads -99.5 to -99.6 dB at tt_rlow, ss_rlow and ff_rhigh (pending item crossing-floor):
 

@@ -144,7 +144,7 @@ The 8 ps step that the isolation testbenches now use (Minor axis made of step sc
 
 ## Minor axis made of step scatter
 
-The residue's minor axis, 0.168 of the major one in run D, was the lever that the design review asked to halve. Run H repeated the zero-code residue of the same 96 seeds with an 8 ps step and 32 ns runs in place of 4 ps and 40 ns. The two runs differ sample by sample by 2.67e-5 of the LO rms, with 1.96e-5 along the residue's axis and 1.81e-5 across it, which is as large as the minor axis itself. With the 8 ps step the minor axis is 0.133 and the principal axis moves from -167.9 to -172.6 degrees, within 2.1 to 2.3 degrees of the full-scale injection at 8 ps (run I). Since the numerical error of a run at 8 ps cannot exceed the minor axis that it measures, the error at 4 ps is at least 1.5e-5 on each axis, and most of run D's minor axis and of its 7.6 degree axis error came from the simulation and not from the circuit. The isolation testbenches now use the 8 ps step (doc/trim.md, Numerical floor), which also takes a third of the time. The error was later traced to the simulator's tolerances rather than the step. With reltol 1e-6, vntol 1e-9 and chgtol 1e-18, 16 of the samples give a minor axis of 0.060 with the residue's axis on the injection's (run U, doc/trim.md, Numerical floor).
+The residue's minor axis, 0.168 of the major one in run D, was the lever that the design review asked to halve. Run H repeated the zero-code residue of the same 96 seeds with an 8 ps step and 32 ns runs in place of 4 ps and 40 ns. The two runs differ sample by sample by 2.67e-5 of the LO rms, with 1.96e-5 along the residue's axis and 1.81e-5 across it, which is as large as the minor axis itself. With the 8 ps step the minor axis is 0.133 and the principal axis moves from -167.9 to -172.6 degrees, within 2.1 to 2.3 degrees of the full-scale injection at 8 ps (run I). Since the numerical error of a run at 8 ps cannot exceed the minor axis that it measures, the error at 4 ps is at least 1.5e-5 on each axis, and most of run D's minor axis and of its 7.6 degree axis error came from the simulation and not from the circuit. The isolation testbenches now use the 8 ps step (doc/trim.md, Numerical floor), which also takes a third of the time. The error was later traced to the simulator's tolerances rather than the step. With reltol 1e-6, vntol 1e-9 and chgtol 1e-18, 32 of the samples give a minor axis of 0.053 with the residue's axis within about 1 degree of the injection's (run U, doc/trim.md, Numerical floor).
 
 ## A 3.5 sigma residue at ff
 

@@ -104,7 +104,7 @@ At 8 ps the injection of the mismatch-free core with the first quad was linear i
 
 The scatter comes from the simulator's tolerances and not from the step. With reltol 1e-6, vntol 1e-9 and chgtol 1e-18 (run P in the README), the full-scale injection of the mismatch-free core reads the same at 4 and 8 ps within 4e-6 of the LO, and the phasor holds within 3e-6 from window to window. It is 2.53e-4 at -172 degrees with the quad as built and 2.52e-4 at -171 degrees with the larger switches that were tried, so the quad hardly moves it. At the testbenches' reltol 1e-4 the injection with the larger switches reads 2.2e-4 at -148 degrees at 4 ps, 3.1e-4 at -164 degrees at 6 ps and 2.2e-4 at -164 degrees at 8 ps. The default chgtol of 1e-14 C is far above the charge on any node of the core, so the local truncation error never limits the step, and reltol 1e-4 lets the Newton iteration stop 120 uV from the solution on IF nodes that sit near 1.2 V, which is the size of the whole residue. Tighter reltol alone (1e-5 or 1e-6) or chgtol alone (1e-16 or 1e-17) at 8 ps still leaves about 1.5e-5. The tight settings take 30 to 40 times as long, so the isolation testbenches keep reltol 1e-4 and an 8 ps step. With the quad as built they read the full-scale injection within 1.1e-5 of the tight figure (2.50e-4 at -174.7 degrees) and the zero-code residue of sample 1 within 4e-6 of its tight figure, against 9e-6 at 4 ps. With the larger switches the full-scale injection was 4.4e-5 off, which is one reason why they were not kept. A zero-code residue still carries about 1e-5 to 2e-5 of numerical error, so the trim-axis and minor-axis figures are not resolved by these testbenches.
 
-Run U measured the error of the testbenches directly. The zero-code residues of seeds 1 to 16 at tt, rerun from run Q's own decks at 8 ps with the tight tolerances, differ from run Q's by 1.5e-5 of the LO rms, 1.06e-5 along the axis and 1.08e-5 across it. Over those 16 samples the tight residues have a minor axis of 0.060 of the major one and a principal axis at -172.3 degrees, against 0.192 and -171.8 degrees for the same samples in run Q, and the tight full-scale injection lies at -172.3 degrees. The circuit's residue is therefore close to a single axis that the injection meets, and the minor axis and most of the angle that the testbenches report are their own numerical error. Sixteen samples are few for a minor axis, and the trim search itself has not been run at the tight tolerances.
+Run U measured the error of the testbenches directly. The zero-code residues of seeds 1 to 32 at tt, rerun from run Q's own decks at 8 ps with the tight tolerances, differ from run Q's by 1.9e-5 of the LO rms, 1.3e-5 along the axis and 1.4e-5 across it. Over those 32 samples the tight residues have a minor axis of 0.053 of the major one (0.042 to 0.066 over 2000 resamplings, fifth to 95th percentile) and a principal axis at -173.5 degrees, against 0.193 and -170.4 degrees for the same samples in run Q, and the tight full-scale injection lies at -172.3 degrees (run P, before the termination changed). The circuit's residue is therefore close to a single axis that the injection meets within about 1 degree, and the minor axis and most of the angle that the testbenches report are their own numerical error. The trim search itself has not been run at the tight tolerances.
 
 ## Procedure
 
