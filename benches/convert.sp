@@ -41,13 +41,13 @@ cifn ifn 0 1p
 rifn ifn 0 10k
 
 .control
-* core nets carry their extracted names (xgm/tail is xgm_tail), because the drawn core is simulated
+* tail, d1 and d2 are nets of fm_core, so they carry the same names in the schematic and in the extraction
 set num_threads=1
-save v(ifp) v(ifn) v(rf) v(vdd) i(vdd) v(xdut.xcore.xgm_tail) v(xdut.xcore.d1) v(xdut.xcore.d2) v(xdut.ifip) v(xdut.ifin)
+save v(ifp) v(ifn) v(rf) v(vdd) i(vdd) v(xdut.xcore.tail) v(xdut.xcore.d1) v(xdut.xcore.d2) v(xdut.ifip) v(xdut.ifin)
 tran 4p 200n 100n 4p
 
 * headroom over the window, in mV
-let tail = v(xdut.xcore.xgm_tail)
+let tail = v(xdut.xcore.tail)
 let pair1 = v(xdut.xcore.d1) - tail
 let pair2 = v(xdut.xcore.d2) - tail
 let pair1_min = vecmin(pair1)

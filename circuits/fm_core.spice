@@ -5,7 +5,7 @@
 .include fm_trim.spice
 
 .subckt fm_core RF LOP LON VRF VBT VLO PD IFIP IFIN GC3 GC2 GC1 GC0 GS3 GS2 GS1 GS0 VDD VSS
-XGM RF D1 D2 VRF VBT PD VSS fm_gm
+XGM RF D1 D2 VRF VBT PD TAIL VSS fm_gm
 XQUAD D1 D2 LOP LON VLO IFIP IFIN VSS fm_quad
 XLOAD IFIP IFIN PD VDD VSS fm_load
 

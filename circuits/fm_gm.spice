@@ -1,5 +1,6 @@
 * fm_gm: rf transconductor
-.subckt fm_gm RF D1 D2 VRF VBT PD VSS
+.subckt fm_gm RF D1 D2 VRF VBT PD TAIL VSS
+* TAIL is a port so that the benches probe the same net name in the schematic and the extraction
 
 * input pair at 0.5 mA a side; 64 um rather than 48 lifts gm/ID for 1 dB more gain at ff, 85 C
 XM1 D1 G1 TAIL VSS sky130_fd_pr__nfet_01v8 w=64 l=0.4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9

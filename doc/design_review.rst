@@ -83,7 +83,8 @@ was measured on that circuit.
        at ff and the LSB under 0.5 sigma at ss. Revised by F2: full scale is near 3 sigma at typical,
        so that the LSB is near 0.2 sigma, and a 3.5 sigma residue must still hold under -78 dB at ff.
      - trimpath at tt, ss and ff, full scale and LSB in sigma recorded in doc/trim.md, and ``make
-       stress`` for the 3.5 sigma residue, which misses at -40 C (pending item stress-3.5-sigma)
+       stress`` for the 3.5 sigma residue, which misses at -40 C after three attempts; 39 % more full
+       scale meets it outside the revised range (pending item stress-3.5-sigma)
    * - R10
      - Neighbours taken in raw 5-bit order cross the sign boundary.
      - minor

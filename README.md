@@ -57,6 +57,8 @@ Every figure below names the run that made it and whether it comes from the extr
 | S | `make crossings` without its isolation part: convert, powerdown and wakeup at the six crossings | 1bca088 |
 | T | `bash .ci/run` on a fresh clone, with an empty HOME and environment, no standard input and a read-only copy of shared/ beside it; repeated on 3a6eb7d with the same figures (14.9 minutes, 90 CPU minutes) | 1bca088 |
 | U | the zero-code residue of seeds 1 to 32 at tt from run Q's decks with reltol 1e-6, vntol 1e-9 and chgtol 1e-18 at 8 ps | 1bca088 |
+| V | seed 40 scaled to 3.5 sigma at ff (run L's deck) and the mismatch-free core at ff, codes 0 and +15 at the trim point and the four extremes, through the session at 8 ps, the trim point again with reltol 1e-6, vntol 1e-9 and chgtol 1e-18; and the on-resistance of the LSB bank switch at 0.15, 0.5, 1 and 2 um length at ff (doc/design_notes.md, A 3.5 sigma residue at ff) | ff48cb4 |
+| W | the isolation testbench on run L's seed-40 deck at ff, with the extracted core as drawn, with its bank switches at 0.5 um (and, codes 0 and +15 only, 1 um) length widened to the same on-resistance, and with trim capacitors of 7.79 um; each variant an edit of the extracted netlist, not a drawn layout | ff48cb4 |
 
 | Row | Limit | Figure | Where | From | Run | Status |
 |---|---|---|---|---|---|---|

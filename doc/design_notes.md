@@ -130,7 +130,7 @@ With 24 by 0.2 um switches and 219 ohm, conversion gain, power and headroom from
 | ss | 11.66 dB (11.17) | 2.32 mW (2.32) | 226 mV (226) | 229 mV (197) | 617 mV (552) |
 | ff | 7.58 dB (6.97) | 3.04 mW (3.04) | 221 mV (222) | 231 mV (250) | 601 mV (602) |
 
-These come from `signoff sim signoff/fatmixer.toml convert --corner CORNER --at code=0 --out build/quad_cv_CORNER`. With --schematic the convert testbench stops at its headroom lines, because it probes the tail by its extracted name (xgm_tail), so the schematic gain at ff was read from cg_db in the run's log. It was 8.30 dB, and it was 8.06 dB with the 724 ohm gate resistor. The gain of the 32 um switches was not measured. The pair headroom at ff was 19 mV lower while the mean of the quad sources was unchanged, probably because the stronger gate drive deepens their dips. The mismatch-free floor (`signoff sim signoff/fatmixer.toml isolation --corner tt --samples 0 --out build/quad_floor`) read -97.5 dB at 1.62 V and -40 C and -98.6 dB at 1.98 V and -40 C, against -100.9 and -98.6 dB on the previous commit, so its worst held value was 1.1 dB worse. The drawn core passed `make heads` and signoff/core.toml (coupling asymmetry 0.037 fF at ff), and it measured 149.9 by 129.4 um.
+These come from `signoff sim signoff/fatmixer.toml convert --corner CORNER --at code=0 --out build/quad_cv_CORNER`. With --schematic the convert testbench stops at its headroom lines, because it probed the tail by its extracted name (xgm_tail), so the schematic gain at ff was read from cg_db in the run's log. The tail is now a port of fm_gm and a net of fm_core, so it has the same name in both, and `--schematic` convert prints every line. It was 8.30 dB, and it was 8.06 dB with the 724 ohm gate resistor. The gain of the 32 um switches was not measured. The pair headroom at ff was 19 mV lower while the mean of the quad sources was unchanged, probably because the stronger gate drive deepens their dips. The mismatch-free floor (`signoff sim signoff/fatmixer.toml isolation --corner tt --samples 0 --out build/quad_floor`) read -97.5 dB at 1.62 V and -40 C and -98.6 dB at 1.98 V and -40 C, against -100.9 and -98.6 dB on the previous commit, so its worst held value was 1.1 dB worse. The drawn core passed `make heads` and signoff/core.toml (coupling asymmetry 0.037 fF at ff), and it measured 149.9 by 129.4 um.
 
 The trim search over the same 96 samples (trimsets) then failed although the axes agreed. The median isolation improved by only 8.3 dB, against 16.8 dB in run D, and 0.9 % of random sets of 11 samples reached a median gain of 12 dB (median of the sets 8.1 dB, tenth percentile 6.3 dB), against 88 %. The trimmed value of a sample tracks its zero-code value about 8 to 10 dB lower (for example -76.4 to -86.1 dB and -79.2 to -89.0 dB), which is what an injection about 20 degrees off that sample's residue would leave. The trimpath testbench measures the injection on the mismatch-free circuit, and since the injection turns with the quad, a sample whose pair and switches are unbalanced is likely to see its own injection angle. Agreement of the two axes in these testbenches is therefore no proof of trim gain, and every change to the quad must be judged on the trim search itself.
 
@@ -148,4 +148,14 @@ The residue's minor axis, 0.168 of the major one in run D, was the lever that th
 
 ## A 3.5 sigma residue at ff
 
-The stress testbench (benches/stress.py, `make stress`) takes the two samples of the 96 at tt with the largest residue on either side of the trim axis (seeds 93 and 40, 3.06 and 2.59 sigma at tt), scales every mismatch of the sample at ff until its zero-code residue is 3.5 sigma of the tt residue within 3 %, trims it at 1.8 V and 27 C and holds the code at the four extremes. In run L seed 93 (scaled by 1.05) held -78.2 dB at worst and seed 40 (scaled by 1.42) -73.9 dB, at 1.98 V and -40 C, which misses the -78 dB aim and the specification's -75 dB. Both run into full scale (codes -15 and +15), which at ff is 2.5 to 2.6 sigma, and seed 40 is left at -80.2 dB at the trim point. At -40 C the residue grows faster than the full-scale injection. In the mismatch-free core at ff the code -15 injection moves by +4 % at 1.62 V and -40 C and by +32 % at 1.98 V and -40 C, while the residue of seed 11 moves by +26 % and +39 % and turns by up to 32 degrees (run K, with the earlier termination). The positive codes also turn by 8 to 15 degrees at ff above code 8 (run I). Mismatch scaled by more than about 3 times is not a fair stand-in, because the residue stops being proportional to it (seed 3 of the signoff draw moved by 2.8 dB for 9 % more scaling, and seed 10 fell by 7.9 dB when its scaling rose from 3.1 to 4.7), so the testbench refuses factors above 4. More full scale at ff alone would leave the cold drift near -78 dB. The drift comes from the bank. Each switch is 6.6 times its segment, so a bit adds r/(1 + ron/r) to the string, and the injection follows about 87 % of any change of the switches' on-resistance, which falls at low temperature and at high supply, where the decoder drives their gates harder. The residue instead follows the pair's gm/ID, which rises at low temperature and hardly moves with supply. Steps that do not depend on the on-resistance need switches far below their segments, about 0.5 ohm for the 4.24 ohm LSB segment, or 1.5 mm of width against 27.6 um now, so the fix is a change of the bank's design rather than of its sizes. It is not done, and the case stays in signoff/pending.
+The stress testbench (benches/stress.py, `make stress`) takes the two samples of the 96 at tt with the largest residue on either side of the trim axis (seeds 93 and 40, 3.06 and 2.59 sigma at tt), scales every mismatch of the sample at ff until its zero-code residue is 3.5 sigma of the tt residue within 3 %, trims it at 1.8 V and 27 C and holds the code at the four extremes. Mismatch scaled by more than about 3 times is not a fair stand-in, because the residue stops being proportional to it (seed 3 of the signoff draw moved by 2.8 dB for 9 % more scaling, and seed 10 fell by 7.9 dB when its scaling rose from 3.1 to 4.7), so the testbench refuses factors above 4.
+
+Attempt 1, the bank as built (run L): seed 93 (scaled by 1.05) held -78.2 dB at worst and seed 40 (scaled by 1.42) -73.9 dB, at 1.98 V and -40 C, which misses the -78 dB aim and the specification's -75 dB. Both run into full scale (codes -15 and +15), and seed 40 is left at -80.2 dB at the trim point.
+
+Run V took seed 40's scaled deck and the mismatch-free core at ff through the session at the trim point and the four extremes, codes 0 and +15, and repeated the trim point with reltol 1e-6, vntol 1e-9 and chgtol 1e-18, because at 1.8 V and 27 C the testbenches' tolerances leave errors of 4e-5 to 5e-5 of the LO at ff (Numerical floor in doc/trim.md), while every point at -40 C or at 1.98 V holds its phasor from window to window. Against the tight trim point (a residue of 3.27e-4 at 9 degrees, a full-scale injection of 2.22e-4 at -170 degrees), the residue grows by 35 % at 1.62 V and -40 C and by 64 % at 1.98 V and -40 C and falls by 27 to 29 % at 85 C, about T^-1.5, turning by no more than 10 degrees. The full-scale injection grows by 6 % and 34 % at -40 C, falls by 17 % and 1 % at 85 C, and turns by up to 9 degrees. The first version of this note read a residue that hardly moves with supply and turns by 32 degrees, and an injection that turns at ff, from run K, whose trim point carried that numerical error. The bank follows about 87 % of the switches' on-resistance, which at ff moves as T^0.75 (20.8, 25.2 and 29.0 ohm for the 27.6 um LSB switch at -40, 27 and 85 C and 1.8 V), so its injection tracks the residue only in part. Two causes add at -40 C: the part of the residue beyond full scale, which grows with the residue, and the tracking gap.
+
+Attempt 2, the bank's switches at 0.5 um length, widened to the same on-resistance (run W, the extracted core's netlist edited): their on-resistance moves as T^1.2 (15.3, 20.8 and 26.1 ohm), and the full-scale injection's ratio between -40 and 85 C at 1.62 V rises from 1.27 to 1.48 against the residue's 1.91. The larger channel turns the injection by about 15 degrees off the residue's axis, so seed 40 is left at -78.4 dB at the trim point and holds -74.7 dB at worst. 1 um switches track a little better and turn the injection by 37 degrees. Not kept.
+
+Attempt 3, full scale raised by 39 % with trim capacitors of 7.79 um instead of 7.17 um (run W): seed 40 trims to -92.1 dB at code +15 and holds -79.1 dB at worst (1.62 V, -40 C), which meets the aim. Full scale is then about 4.2 sigma at tt and the LSB 0.28 sigma, outside the 2.5 to 3 sigma that the design review set so that the LSB stays near 0.2 sigma (Trim section of the design review, R9 as revised by F2). Not adopted here: it trades the review's range for the stress case, and the trim-gain rows and the trim-set figure would have to be measured again with it.
+
+Analysis: full scale at ff is 0.83 of tt's because the injection goes as C^2 r^2 / ron and the ff corner takes the low passives (MIM capacitance -11 %, poly -12.7 %), while the residue follows the devices only. With full scale at the top of the review's range, a residue of 3.5 sigma at ff is left partly trimmed by about 1 sigma, and that remainder grows with the residue's T^-1.5 to the -75 dB limit at -40 C. Holding it under -78 dB needs about 3.5 sigma of full scale at ff (attempt 3), or a bank whose injection does not fall with the passive corner and follows the residue's temperature law within about 10 %. The case stays in signoff/pending with the best figure of the design as built (-73.9 dB) and of attempt 3 (-79.1 dB).

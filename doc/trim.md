@@ -63,7 +63,7 @@ The positive codes lie within 0.05 degree of 180 degrees from the negative ones 
 
 Over 96 samples at tt (seeds 1 to 96, `make trimsets`, run Q) the zero-code residue has an rms of -81.5 dB along its principal axis, which lies at -170.8 degrees, and 0.156 of that across it, with a median magnitude of -85.3 dB. The full-scale injection lies at -175.1 degrees, 4.4 degrees from that axis, against an aim of 2 degrees. The same run trims every sample with the production procedure. The median isolation improves by 15.8 dB over the 96 samples, and over 10,000 random sets of 11 samples the median gain is 15.9 dB at the median and 12.3 dB at the tenth percentile, with 91.6 % of the sets at 12 dB or more against an aim of 95 %. Both the axis angle and the minor axis are within the numerical error of the testbenches (Numerical floor). The same seeds gave 2.1 degrees and 0.133 before the second gate's termination was changed (runs H and I), which moved the mismatch-free circuit by about 1e-5 of the LO.
 
-A sample beyond full scale is left partly trimmed, and its held code drifts with supply and temperature. The stress testbench (`make stress`, run L) scales the two samples with the largest residue on either side of the axis (seeds 93 and 40) at ff to a residue of 3.5 sigma, trims them at 1.8 V and 27 C and holds the code. Seed 93 holds -78.2 dB at worst and seed 40 -73.9 dB, both at -40 C, so a residue of 3.5 sigma on the positive side misses the -75 dB limit at ff (doc/design_notes.md, A 3.5 sigma residue at ff).
+A sample beyond full scale is left partly trimmed, and its held code drifts with supply and temperature. The stress testbench (`make stress`, run L) scales the two samples with the largest residue on either side of the axis (seeds 93 and 40) at ff to a residue of 3.5 sigma, trims them at 1.8 V and 27 C and holds the code. Seed 93 holds -78.2 dB at worst and seed 40 -73.9 dB, both at -40 C, so a residue of 3.5 sigma on the positive side misses the -75 dB limit at ff. Switches of 0.5 um length, which follow the residue's temperature law more closely, held -74.7 dB, and 39 % more full scale (trim capacitors of 7.79 um) held -79.1 dB with full scale near 4.2 sigma at tt, outside the review's 2.5 to 3 sigma (run W; doc/design_notes.md, A 3.5 sigma residue at ff).
 
 The trim axis is the direction of the full-scale injection. The residue's principal axis is taken from the 96 zero-code samples, and the minor axis is its rms across that axis.
 
@@ -105,6 +105,8 @@ At 8 ps the injection of the mismatch-free core with the first quad was linear i
 The scatter comes from the simulator's tolerances and not from the step. With reltol 1e-6, vntol 1e-9 and chgtol 1e-18 (run P in the README), the full-scale injection of the mismatch-free core reads the same at 4 and 8 ps within 4e-6 of the LO, and the phasor holds within 3e-6 from window to window. It is 2.53e-4 at -172 degrees with the quad as built and 2.52e-4 at -171 degrees with the larger switches that were tried, so the quad hardly moves it. At the testbenches' reltol 1e-4 the injection with the larger switches reads 2.2e-4 at -148 degrees at 4 ps, 3.1e-4 at -164 degrees at 6 ps and 2.2e-4 at -164 degrees at 8 ps. The default chgtol of 1e-14 C is far above the charge on any node of the core, so the local truncation error never limits the step, and reltol 1e-4 lets the Newton iteration stop 120 uV from the solution on IF nodes that sit near 1.2 V, which is the size of the whole residue. Tighter reltol alone (1e-5 or 1e-6) or chgtol alone (1e-16 or 1e-17) at 8 ps still leaves about 1.5e-5. The tight settings take 30 to 40 times as long, so the isolation testbenches keep reltol 1e-4 and an 8 ps step. With the quad as built they read the full-scale injection within 1.1e-5 of the tight figure (2.50e-4 at -174.7 degrees) and the zero-code residue of sample 1 within 4e-6 of its tight figure, against 9e-6 at 4 ps. With the larger switches the full-scale injection was 4.4e-5 off, which is one reason why they were not kept. A zero-code residue still carries about 1e-5 to 2e-5 of numerical error, so the trim-axis and minor-axis figures are not resolved by these testbenches.
 
 Run U measured the error of the testbenches directly. The zero-code residues of seeds 1 to 32 at tt, rerun from run Q's own decks at 8 ps with the tight tolerances, differ from run Q's by 1.9e-5 of the LO rms, 1.3e-5 along the axis and 1.4e-5 across it. Over those 32 samples the tight residues have a minor axis of 0.053 of the major one (0.042 to 0.066 over 2000 resamplings, fifth to 95th percentile) and a principal axis at -173.5 degrees, against 0.193 and -170.4 degrees for the same samples in run Q, and the tight full-scale injection lies at -172.3 degrees (run P, before the termination changed). The circuit's residue is therefore close to a single axis that the injection meets within about 1 degree, and the minor axis and most of the angle that the testbenches report are their own numerical error. The trim search itself has not been run at the tight tolerances.
+
+The error is larger at ff. At 1.8 V and 27 C the full-scale injection of the mismatch-free core at ff reads 2.05e-4 at -157 degrees at the testbenches' tolerances and moves by up to 2e-5 from one 4 ns window to the next, against 2.22e-4 at -170 degrees, steady within 3e-6, at the tight ones, and the scaled stress sample's zero-code residue is 4e-5 off (run V). Every point at -40 C or at 1.98 V holds its phasor from window to window at the testbenches' tolerances. The turn of the injection with code at ff in the table above is therefore not resolved by run R.
 
 ## Procedure
 
