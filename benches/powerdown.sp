@@ -40,14 +40,14 @@ cifn ifn 0 1p
 rifn ifn 0 10k
 
 * every internal node starts at VSS or at VDD; held through the operating point, then released
-* core nets carry their extracted names (xgm/tail is xgm_tail), because the drawn core is simulated
+* core nets carry their extracted names (xgm/g1 is xgm_g1; the tail is a net of fm_core), because the drawn core is simulated
 .ic v(xdut.pdb)={start*vdd} v(xdut.pdx)={start*vdd} v(xdut.vbt)={start*vdd} v(xdut.vbf)={start*vdd}
 .ic v(xdut.vrf)={start*vdd} v(xdut.vlo)={start*vdd} v(xdut.ifip)={start*vdd} v(xdut.ifin)={start*vdd}
 .ic v(xdut.gc3)={start*vdd} v(xdut.gc2)={start*vdd} v(xdut.gc1)={start*vdd} v(xdut.gc0)={start*vdd}
 .ic v(xdut.gs3)={start*vdd} v(xdut.gs2)={start*vdd} v(xdut.gs1)={start*vdd} v(xdut.gs0)={start*vdd}
 .ic v(xdut.xbias.ref)={start*vdd} v(xdut.xbias.pmir)={start*vdd} v(xdut.xbias.xrf)={start*vdd} v(xdut.xbias.xlo)={start*vdd}
 .ic v(xdut.xcore.d1)={start*vdd} v(xdut.xcore.d2)={start*vdd} v(xdut.xcore.xload_top)={start*vdd}
-.ic v(xdut.xcore.xgm_g1)={start*vdd} v(xdut.xcore.xgm_g2)={start*vdd} v(xdut.xcore.xgm_tail)={start*vdd} v(xdut.xcore.xgm_term)={start*vdd}
+.ic v(xdut.xcore.xgm_g1)={start*vdd} v(xdut.xcore.xgm_g2)={start*vdd} v(xdut.xcore.tail)={start*vdd} v(xdut.xcore.xgm_term)={start*vdd}
 .ic v(xdut.xcore.xquad_cp)={start*vdd} v(xdut.xcore.xquad_cn)={start*vdd} v(xdut.xcore.xquad_gp)={start*vdd} v(xdut.xcore.xquad_gn)={start*vdd}
 .ic v(xdut.xcore.xtc1_mid)={start*vdd} v(xdut.xcore.xtc1_n1)={start*vdd} v(xdut.xcore.xtc1_n2)={start*vdd} v(xdut.xcore.xtc1_n3)={start*vdd}
 .ic v(xdut.xcore.xtc2_mid)={start*vdd} v(xdut.xcore.xtc2_n1)={start*vdd} v(xdut.xcore.xtc2_n2)={start*vdd} v(xdut.xcore.xtc2_n3)={start*vdd}
@@ -57,7 +57,7 @@ rifn ifn 0 10k
 
 .control
 set num_threads=1
-set nodes = ( xdut.pdb xdut.pdx xdut.vbt xdut.vbf xdut.vrf xdut.vlo xdut.ifip xdut.ifin xdut.gc3 xdut.gc2 xdut.gc1 xdut.gc0 xdut.gs3 xdut.gs2 xdut.gs1 xdut.gs0 xdut.xbias.ref xdut.xbias.pmir xdut.xbias.xrf xdut.xbias.xlo xdut.xcore.d1 xdut.xcore.d2 xdut.xcore.xload_top xdut.xcore.xgm_g1 xdut.xcore.xgm_g2 xdut.xcore.xgm_tail xdut.xcore.xgm_term xdut.xcore.xquad_cp xdut.xcore.xquad_cn xdut.xcore.xquad_gp xdut.xcore.xquad_gn xdut.xcore.xtc1_mid xdut.xcore.xtc1_n1 xdut.xcore.xtc1_n2 xdut.xcore.xtc1_n3 xdut.xcore.xtc2_mid xdut.xcore.xtc2_n1 xdut.xcore.xtc2_n2 xdut.xcore.xtc2_n3 xdut.xcore.xts1_mid xdut.xcore.xts1_n1 xdut.xcore.xts1_n2 xdut.xcore.xts1_n3 xdut.xcore.xts2_mid xdut.xcore.xts2_n1 xdut.xcore.xts2_n2 xdut.xcore.xts2_n3 ifp ifn ibias )
+set nodes = ( xdut.pdb xdut.pdx xdut.vbt xdut.vbf xdut.vrf xdut.vlo xdut.ifip xdut.ifin xdut.gc3 xdut.gc2 xdut.gc1 xdut.gc0 xdut.gs3 xdut.gs2 xdut.gs1 xdut.gs0 xdut.xbias.ref xdut.xbias.pmir xdut.xbias.xrf xdut.xbias.xlo xdut.xcore.d1 xdut.xcore.d2 xdut.xcore.xload_top xdut.xcore.xgm_g1 xdut.xcore.xgm_g2 xdut.xcore.tail xdut.xcore.xgm_term xdut.xcore.xquad_cp xdut.xcore.xquad_cn xdut.xcore.xquad_gp xdut.xcore.xquad_gn xdut.xcore.xtc1_mid xdut.xcore.xtc1_n1 xdut.xcore.xtc1_n2 xdut.xcore.xtc1_n3 xdut.xcore.xtc2_mid xdut.xcore.xtc2_n1 xdut.xcore.xtc2_n2 xdut.xcore.xtc2_n3 xdut.xcore.xts1_mid xdut.xcore.xts1_n1 xdut.xcore.xts1_n2 xdut.xcore.xts1_n3 xdut.xcore.xts2_mid xdut.xcore.xts2_n1 xdut.xcore.xts2_n2 xdut.xcore.xts2_n3 ifp ifn ibias )
 
 * lo applied, then absent, each from VSS and from VDD
 
