@@ -59,6 +59,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | U | the zero-code residue of seeds 1 to 32 at tt from run Q's decks with reltol 1e-6, vntol 1e-9 and chgtol 1e-18 at 8 ps | 1bca088 |
 | V | seed 40 scaled to 3.5 sigma at ff (run L's deck) and the mismatch-free core at ff, codes 0 and +15 at the trim point and the four extremes, through the session at 8 ps, the trim point again with reltol 1e-6, vntol 1e-9 and chgtol 1e-18; and the on-resistance of the LSB bank switch at 0.15, 0.5, 1 and 2 um length at ff (doc/design_notes.md, A 3.5 sigma residue at ff) | ff48cb4 |
 | W | the isolation testbench on run L's seed-40 deck at ff, with the extracted core as drawn, with its bank switches at 0.5 um (and, codes 0 and +15 only, 1 um) length widened to the same on-resistance, and with trim capacitors of 7.79 um; each variant an edit of the extracted netlist, not a drawn layout | ff48cb4 |
+| X | `bash .ci/run` on a fresh clone as in run T, after the tail became a net of fm_core; every figure of run T again, 15.6 minutes on 8 cores and 86 CPU minutes. The same run on 55d9149 failed, because the powerdown testbench still named the tail by its old extracted name | adc3a7b |
 
 | Row | Limit | Figure | Where | From | Run | Status |
 |---|---|---|---|---|---|---|
@@ -155,7 +156,7 @@ The tools are ngspice 45 with libngspice (the isolation testbenches hold one ses
 | bank | the four T networks alone in an AC analysis at 2.41 GHz, every signed code, 200 mismatch draws on two processes | by hand (`make bank`) | about 1 minute |
 | residue | the zero-code residue for one sigma of each mismatch source, on the schematic | by hand (`make residue`) | 23 minutes, 45 CPU minutes (run before the 8 ps step) |
 
-Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run T took 13.8 minutes on 8 cores and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
+Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run X took 15.6 minutes on 8 cores and 86 CPU minutes, run T 13.8 minutes and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
 
 ## Design documents
 

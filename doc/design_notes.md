@@ -130,7 +130,7 @@ With 24 by 0.2 um switches and 219 ohm, conversion gain, power and headroom from
 | ss | 11.66 dB (11.17) | 2.32 mW (2.32) | 226 mV (226) | 229 mV (197) | 617 mV (552) |
 | ff | 7.58 dB (6.97) | 3.04 mW (3.04) | 221 mV (222) | 231 mV (250) | 601 mV (602) |
 
-These come from `signoff sim signoff/fatmixer.toml convert --corner CORNER --at code=0 --out build/quad_cv_CORNER`. With --schematic the convert testbench stops at its headroom lines, because it probed the tail by its extracted name (xgm_tail), so the schematic gain at ff was read from cg_db in the run's log. It was 8.30 dB, and it was 8.06 dB with the 724 ohm gate resistor. The gain of the 32 um switches was not measured. The pair headroom at ff was 19 mV lower while the mean of the quad sources was unchanged, probably because the stronger gate drive deepens their dips. The mismatch-free floor (`signoff sim signoff/fatmixer.toml isolation --corner tt --samples 0 --out build/quad_floor`) read -97.5 dB at 1.62 V and -40 C and -98.6 dB at 1.98 V and -40 C, against -100.9 and -98.6 dB on the previous commit, so its worst held value was 1.1 dB worse. The drawn core passed `make heads` and signoff/core.toml (coupling asymmetry 0.037 fF at ff), and it measured 149.9 by 129.4 um. The tail is now a port of fm_gm and a net of fm_core, so it has the same name in both, and `--schematic` convert prints every line.
+These come from `signoff sim signoff/fatmixer.toml convert --corner CORNER --at code=0 --out build/quad_cv_CORNER`. With --schematic the convert testbench stops at its headroom lines, because it probed the tail by its extracted name (xgm_tail), so the schematic gain at ff was read from cg_db in the run's log. It was 8.30 dB, and it was 8.06 dB with the 724 ohm gate resistor. The gain of the 32 um switches was not measured. The pair headroom at ff was 19 mV lower while the mean of the quad sources was unchanged, probably because the stronger gate drive deepens their dips. The mismatch-free floor (`signoff sim signoff/fatmixer.toml isolation --corner tt --samples 0 --out build/quad_floor`) read -97.5 dB at 1.62 V and -40 C and -98.6 dB at 1.98 V and -40 C, against -100.9 and -98.6 dB on the previous commit, so its worst held value was 1.1 dB worse. The drawn core passed `make heads` and signoff/core.toml (coupling asymmetry 0.037 fF at ff), and it measured 149.9 by 129.4 um. The tail is now a port of fm_gm and a net of fm_core, so it has the same name in both, and `--schematic` convert prints every line. The powerdown testbench named the tail by the old name in its initial conditions, and the first clean-clone run after the change (55d9149) failed at pd_current and pd_float with an ngspice .ic error; it names the fm_core net now (run X).
 
 The trim search over the same 96 samples (trimsets) then failed although the axes agreed. The median isolation improved by only 8.3 dB, against 16.8 dB in run D, and 0.9 % of random sets of 11 samples reached a median gain of 12 dB (median of the sets 8.1 dB, tenth percentile 6.3 dB), against 88 %. The trimmed value of a sample tracks its zero-code value about 8 to 10 dB lower (for example -76.4 to -86.1 dB and -79.2 to -89.0 dB), which is what an injection about 20 degrees off that sample's residue would leave. The trimpath testbench measures the injection on the mismatch-free circuit, and since the injection turns with the quad, a sample whose pair and switches are unbalanced is likely to see its own injection angle. Agreement of the two axes in these testbenches is therefore no proof of trim gain, and every change to the quad must be judged on the trim search itself.
 
