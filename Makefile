@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG = signoff/fatmixer.toml
 
-.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets stress crossings
+.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets stress crossings converged
 
 all: ctrl
 
@@ -37,6 +37,14 @@ trimsets: ctrl annotate
 # their mismatch scaled at ff to a residue of 3.5 sigma
 stress: ctrl annotate
 	signoff sim $(CONFIG) stress --corner ff --out build/stress
+
+# the isolation procedure at converged settings: every sample at tt and the three largest residues at
+# ss and ff, with the testbench's error against it and the convergence check on three samples at tt;
+# the two runs share the cores, six workers at tt and two at each of ss and ff
+converged: ctrl annotate
+	TRIM_WORKERS=6 signoff sim $(CONFIG) converged --corner tt --out build/converged/tt & typical=$$!; \
+	TRIM_WORKERS=2 signoff sim $(CONFIG) converged --corner ss,ff --out build/converged/edges; edges=$$?; \
+	wait $$typical && exit $$edges
 
 crossings: ctrl annotate
 	signoff sim sweeps/crossings.toml convert --corner $(CROSSINGS) --at code=0 --out build/crossings/convert

@@ -2,9 +2,11 @@
 """LO-to-IF isolation with the production trim, one ngspice session a sample."""
 
 import cmath
+import dataclasses
 import math
 import os
 import pathlib
+import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -15,7 +17,6 @@ from fatmixer.spice import Session, SpiceError
 
 F_LO = 2.41e9
 PERIODS = 24
-T_STOP = 32e-9
 TRIM_POINT = (1.8, 27.0)
 EXTREMES = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
 
@@ -23,21 +24,26 @@ BENCH = """
 .param code=0
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
-* gear, because trapezoidal ringing moved this 1e-4 residue by about 1 dB from window to window
-.options reltol=1e-4 method=gear
+* gear, because trapezoidal ringing moved this 1e-4 residue by about 1 dB from window to window;
+* the tolerances are set by the session after every reset
+.options method=gear
+.param ground=0
 
-xdut rf lop lon ibias pd trim4 trim3 trim2 trim1 trim0 ifp ifn vdd 0 fatmixer
+* every source and load is referred to vss, which a run may move away from the simulator's ground
+vground vss 0 {ground}
 
-vdd vdd 0 {vdd}
+xdut rf lop lon ibias pd trim4 trim3 trim2 trim1 trim0 ifp ifn vdd vss fatmixer
+
+vdd vdd vss {vdd}
 ibias vdd ibias 20u
 
-vpd pds 0 0
+vpd pds vss 0
 rpd pds pd 1k
-vt4 t4s 0 {vdd*b4}
-vt3 t3s 0 {vdd*b3}
-vt2 t2s 0 {vdd*b2}
-vt1 t1s 0 {vdd*b1}
-vt0 t0s 0 {vdd*b0}
+vt4 t4s vss {vdd*b4}
+vt3 t3s vss {vdd*b3}
+vt2 t2s vss {vdd*b2}
+vt1 t1s vss {vdd*b1}
+vt0 t0s vss {vdd*b0}
 rt4 t4s trim4 1k
 rt3 t3s trim3 1k
 rt2 t2s trim2 1k
@@ -45,24 +51,76 @@ rt1 t1s trim1 1k
 rt0 t0s trim0 1k
 
 * rf off, its pin still terminated by the 50 ohm source
-rrf rf 0 50
-vlop lops 0 sin(0 0.4472 2.41g)
-vlon lons 0 sin(0 -0.4472 2.41g)
+rrf rf vss 50
+vlop lops vss sin(0 0.4472 2.41g)
+vlon lons vss sin(0 -0.4472 2.41g)
 rlop lops lop 50
 rlon lons lon 50
 
-cifp ifp 0 1p
-rifp ifp 0 10k
-cifn ifn 0 1p
-rifn ifn 0 10k
+cifp ifp vss 1p
+rifp ifp vss 10k
+cifn ifn vss 1p
+rifn ifn vss 10k
 .end
 """
 
 
-def trim_figures(zero, trimmed, required_db=12.0):
-    """Gain of the trim in dB and whether it reaches the required gain."""
-    gain = trim.iso_db(zero) - trim.iso_db(trimmed)
+@dataclasses.dataclass(frozen=True)
+class Settings:
+    """Simulator tolerances, maximum step and stop of one feedthrough run."""
+
+    reltol: float
+    vntol: float
+    abstol: float
+    chgtol: float
+    step: float
+    stop: float
+    ground: float = 0.0
+
+    def option_line(self):
+        return (f"option reltol={self.reltol:g} vntol={self.vntol:g} abstol={self.abstol:g} "
+                f"chgtol={self.chgtol:g}")
+
+    def tighter(self, factor=10.0):
+        return dataclasses.replace(self, reltol=self.reltol / factor, vntol=self.vntol / factor,
+                                   abstol=self.abstol / factor, chgtol=self.chgtol / factor)
+
+    def longer(self, factor=4.0):
+        return dataclasses.replace(self, stop=self.stop * factor)
+
+
+# CI's settings; their error against the reference is measured by 'make converged'
+TESTBENCH = Settings(reltol=1e-4, vntol=1e-6, abstol=1e-12, chgtol=1e-14, step=8e-12, stop=32e-9)
+
+# converged settings, shown against tolerances ten times tighter and a stop four times longer
+REFERENCE = Settings(reltol=1e-6, vntol=1e-9, abstol=1e-12, chgtol=1e-18, step=8e-12, stop=32e-9)
+
+# largest difference of the testbench from the reference over every run of 'make converged' at
+# each corner, in units of the LO (run Y in the README)
+ERROR_BOUND = {"tt": 2e-5, "ss": 2e-5, "ff": 5e-5}
+
+
+def bounded(value, bound):
+    """Magnitude of a trimmed or held value with the testbench's error bound added."""
+    return abs(value) + bound
+
+
+def trim_figures(zero, trimmed, bound=0.0, required_db=12.0):
+    """Gain of the trim in dB and whether it reaches the required gain.
+
+    With a bound, the zero-code magnitude is taken that much smaller and the trimmed one that much
+    larger, so that the numerical error cannot make the gain.
+    """
+    low = max(abs(zero) - bound, 0.0)
+    gain = trim.iso_db(low) - trim.iso_db(bounded(trimmed, bound))
     return gain, 1 if gain >= required_db else 0
+
+
+def error_bound(corner_name):
+    """The testbench's error at a corner; a corner that the reference did not run takes the largest."""
+    if corner_name in ERROR_BOUND:
+        return ERROR_BOUND[corner_name]
+    return max(ERROR_BOUND.values())
 
 
 def held_points(corner):
@@ -87,24 +145,26 @@ def write_deck(folder):
     return deck
 
 
-def measure_commands(pins, vdd, temp, record, stop=T_STOP):
+def measure_commands(pins, vdd, temp, record, settings=TESTBENCH):
     """One feedthrough run of the deck, the same lines in a session and in a plain deck's .control.
 
-    The step is held at 8 ps. A mismatch sample's residue scatters by about 2e-5 of the LO
-    between steps of 0.25 and 8 ps without converging, so a finer step buys no accuracy, and at
-    8 ps the phasor no longer moves from window to window. The phasor fit takes out the drift
-    still left at 32 ns.
+    reset returns every option to the deck's, so the temperature and the tolerances are set after it.
     """
-    start = stop - (PERIODS + 1) / F_LO
+    start = settings.stop - (PERIODS + 1) / F_LO
     return [
         f"alterparam code={pins}",
         f"alterparam vdd={vdd}",
+        f"alterparam ground={settings.ground:g}",
         "reset",
         f"option temp={temp}",
+        settings.option_line(),
         "save v(ifp) v(ifn) v(lop) v(lon)",
-        f"tran 4p {stop:.6e} {start:.6e} 8p",
+        f"tran {settings.step / 2:.6e} {settings.stop:.6e} {start:.6e} {settings.step:.6e}",
         "let ifd = v(ifp) - v(ifn)",
         "let lod = v(lop) - v(lon)",
+        # time stamps to 1e-15 of the stop, because the reference's steps fall below the 1 fs that
+        # ten digits give at 128 ns, and repeated stamps stop the phasor fit
+        "set numdgt=15",
         f"wrdata {record} ifd lod",
         "destroy all",
     ]
@@ -116,26 +176,82 @@ class Bench:
         self.session = Session(folder / "ngspice.log")
         self.session.source(write_deck(folder))
         self.runs = 0
+        self.cpu = 0.0
 
-    def measure(self, pins, vdd, temp, stop=T_STOP):
+    def measure(self, pins, vdd, temp, settings=TESTBENCH):
         """Complex feedthrough, IF over LO, at one pin code, supply and temperature."""
         record = self.folder / f"record_{self.runs:02d}.txt"
-        for line in measure_commands(pins, vdd, temp, record, stop):
+        before = resource.getrusage(resource.RUSAGE_SELF)
+        for line in measure_commands(pins, vdd, temp, record, settings):
             self.session.command(line)
+        after = resource.getrusage(resource.RUSAGE_SELF)
+        self.cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         self.runs += 1
         time, columns = trim.read_record(record)
         record.unlink()
         return trim.feedthrough(time, columns[0], columns[1], F_LO, PERIODS)
 
 
+def held_values(corner, result, measure):
+    """The trimmed code at the trim point, then held at the corner and at the four extremes."""
+    values = [(TRIM_POINT, dict(result.measured)[result.code])]
+    for point in held_points(corner):
+        values.append((point, measure(result.pins, point)))
+    return values
+
+
+def print_figures(result, held, runs, bound):
+    zero = dict(result.measured)[0]
+    gain, hit = trim_figures(zero, held[0][1], bound)
+    print(f"trim_code = {result.code}")
+    print(f"trim_runs = {runs}")
+    print(f"error_bound = {bound:.3e}")
+    print(f"iso_zero_db = {trim.iso_db(zero):.3f}")
+    print(f"residue_phase_deg = {math.degrees(cmath.phase(zero)):.2f}")
+    print(f"trim_gain_db = {gain:.3f}")
+    print(f"trim_hit = {hit}")
+    for _, value in held:
+        print(f"iso_db = {trim.iso_db(bounded(value, bound)):.3f}")
+
+
+# cheaper arrangements tried against the reference: the macro's VSS moved to the IF common mode at
+# the trim point, so that reltol no longer scales with the IF nodes' 1.2 V, at the testbench's
+# tolerances, with reltol alone tightened, and with reltol, vntol and chgtol tightened
+IF_LEVEL = -1.23
+ATTEMPTS = {
+    "ground": dataclasses.replace(TESTBENCH, ground=IF_LEVEL),
+    "ground_reltol": dataclasses.replace(TESTBENCH, reltol=1e-5, ground=IF_LEVEL),
+    "ground_tight": dataclasses.replace(TESTBENCH, reltol=1e-5, vntol=1e-8, chgtol=1e-18, ground=IF_LEVEL),
+}
+
+SETTINGS = {"testbench": TESTBENCH, "reference": REFERENCE, "tighter": REFERENCE.tighter(),
+            "longer": REFERENCE.longer(), **ATTEMPTS}
+
+
+def print_phasor(label, code, point, value, cpu):
+    print(f"{label} {code:+d} {point[0]:g} {point[1]:g} {value.real:.6e} {value.imag:.6e} {cpu:.1f}")
+
+
 def main():
-    search_only = "--search-only" in sys.argv[1:]
+    arguments = sys.argv[1:]
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    reference = "--reference" in arguments
+    settings = REFERENCE if reference else TESTBENCH
+    bound = 0.0 if reference else error_bound(os.environ.get("SIGNOFF_CORNER", ""))
     bench = Bench(folder)
 
-    if "--zero-only" in sys.argv[1:]:
-        zero = bench.measure(trim.to_pins(0), *TRIM_POINT)
+    # one run: --measure CODE VDD TEMP SETTINGS, for the convergence check
+    if "--measure" in arguments:
+        code, vdd, temp, name = arguments[arguments.index("--measure") + 1:][:4]
+        point = (float(vdd), float(temp))
+        value = bench.measure(trim.to_pins(int(code)), *point, SETTINGS[name])
+        bench.session.close()
+        print_phasor(name, int(code), point, value, bench.cpu)
+        return
+
+    if "--zero-only" in arguments:
+        zero = bench.measure(trim.to_pins(0), *TRIM_POINT, settings)
         bench.session.close()
         print(f"iso_zero_db = {trim.iso_db(zero):.3f}")
         print(f"residue_re = {zero.real:.6e}")
@@ -143,37 +259,43 @@ def main():
         return
 
     # trim at 1.8 V and 27 C
-    def at_trim_point(signed_code):
-        return bench.measure(trim.to_pins(signed_code), *TRIM_POINT)
+    cpus = []
 
-    result = trim.search(at_trim_point)
-    measured = dict(result.measured)
-    zero = measured[0]
-    trimmed = measured[result.code]
-    if search_only:
+    def measure(pins, point):
+        value = bench.measure(pins, *point, settings)
+        cpus.append(bench.cpu)
+        return value
+
+    result = trim.search(lambda code: measure(trim.to_pins(code), TRIM_POINT))
+    zero = dict(result.measured)[0]
+    if "--search-only" in arguments:
         bench.session.close()
         print(f"trim_code = {result.code}")
+        print(f"error_bound = {bound:.3e}")
         print(f"iso_zero_db = {trim.iso_db(zero):.3f}")
-        print(f"iso_trim_db = {trim.iso_db(trimmed):.3f}")
+        print(f"iso_zero_low_db = {trim.iso_db(max(abs(zero) - bound, 0.0)):.3f}")
+        print(f"iso_trim_db = {trim.iso_db(bounded(result.value, bound)):.3f}")
         print(f"residue_re = {zero.real:.6e}")
         print(f"residue_im = {zero.imag:.6e}")
         return
 
     # code held at the corner and at the four extremes
-    held = [trimmed]
-    for point in held_points(corner):
-        held.append(bench.measure(result.pins, *point))
-    bench.session.close()
+    held = held_values(corner, result, measure)
+    runs = bench.runs
+    print_figures(result, held, runs, bound)
+    if not reference:
+        bench.session.close()
+        return
 
-    gain, hit = trim_figures(zero, trimmed)
-    print(f"trim_code = {result.code}")
-    print(f"trim_runs = {bench.runs}")
-    print(f"iso_zero_db = {trim.iso_db(zero):.3f}")
-    print(f"residue_phase_deg = {math.degrees(cmath.phase(zero)):.2f}")
-    print(f"trim_gain_db = {gain:.3f}")
-    print(f"trim_hit = {hit}")
-    for value in held:
-        print(f"iso_db = {trim.iso_db(value):.3f}")
+    # every run of the reference, and the same runs with the testbench's settings
+    runs = [(code, TRIM_POINT, value, cpu) for (code, value), cpu in zip(result.measured, cpus)]
+    runs += [(result.code, point, value, cpu) for (point, value), cpu in zip(held[1:], cpus[len(result.measured):])]
+    for code, point, value, cpu in runs:
+        print_phasor("reference", code, point, value, cpu)
+    for code, point, _, _ in runs:
+        value = bench.measure(trim.to_pins(code), *point, TESTBENCH)
+        print_phasor("testbench", code, point, value, bench.cpu)
+    bench.session.close()
 
 
 if __name__ == "__main__":

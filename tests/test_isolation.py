@@ -1,3 +1,4 @@
+import math
 import pathlib
 import sys
 
@@ -45,3 +46,82 @@ def test_held_points_put_the_corner_first():
     points = isolation.held_points((1.7, 0.0))
     assert points[0] == (1.7, 0.0)
     assert points[1:] == isolation.EXTREMES
+
+
+# tolerances of the testbench whose error against the reference was measured (run Y in the README)
+VALIDATED = isolation.Settings(reltol=1e-4, vntol=1e-6, abstol=1e-12, chgtol=1e-14, step=8e-12, stop=32e-9)
+
+
+def test_testbench_settings_are_the_validated_ones():
+    assert isolation.TESTBENCH == VALIDATED
+
+
+def test_every_run_sets_the_tolerances_after_its_reset():
+    commands = isolation.measure_commands(0, 1.8, 27.0, "record.txt")
+    reset = commands.index("reset")
+    options = [line for line in commands if line.startswith("option reltol")]
+    assert options == ["option reltol=0.0001 vntol=1e-06 abstol=1e-12 chgtol=1e-14"]
+    assert commands.index(options[0]) > reset
+    tran = next(line for line in commands if line.startswith("tran ")).split()
+    assert float(tran[2]) == pytest.approx(32e-9)
+    assert float(tran[4]) == pytest.approx(8e-12)
+
+
+def test_the_testbench_keeps_the_simulator_ground():
+    commands = isolation.measure_commands(0, 1.8, 27.0, "record.txt")
+    assert "alterparam ground=0" in commands
+    assert commands.index("alterparam ground=0") < commands.index("reset")
+
+
+def test_a_moved_ground_is_set_before_the_reset():
+    commands = isolation.measure_commands(0, 1.8, 27.0, "record.txt", isolation.ATTEMPTS["ground"])
+    assert commands.index("alterparam ground=-1.23") < commands.index("reset")
+
+
+def test_the_deck_sets_no_tolerance_of_its_own():
+    for name in ("reltol", "vntol", "abstol", "chgtol"):
+        assert name not in isolation.BENCH
+
+
+def test_reference_commands_carry_the_reference_tolerances():
+    commands = isolation.measure_commands(0, 1.8, 27.0, "record.txt", isolation.REFERENCE)
+    assert "option reltol=1e-06 vntol=1e-09 abstol=1e-12 chgtol=1e-18" in commands
+
+
+def test_tighter_divides_every_tolerance_and_keeps_step_and_stop():
+    tighter = VALIDATED.tighter()
+    assert (tighter.reltol, tighter.vntol, tighter.abstol, tighter.chgtol) == pytest.approx((1e-5, 1e-7, 1e-13, 1e-15))
+    assert (tighter.step, tighter.stop) == (VALIDATED.step, VALIDATED.stop)
+
+
+def test_longer_multiplies_the_stop_alone():
+    longer = VALIDATED.longer()
+    assert longer.stop == pytest.approx(128e-9)
+    assert longer.reltol == VALIDATED.reltol
+
+
+def test_bound_adds_to_the_magnitude():
+    assert isolation.bounded(-3e-5j, 1e-5) == pytest.approx(4e-5)
+
+
+def test_bound_takes_gain_from_both_ends():
+    gain, hit = isolation.trim_figures(1e-4, 1e-6, bound=1e-5)
+    assert gain == pytest.approx(20 * math.log10(9e-5 / 1.1e-5))
+    assert hit == 1
+    assert isolation.trim_figures(1e-4, 1e-6, bound=2e-5)[1] == 0
+
+
+def test_a_residue_within_the_bound_gains_nothing():
+    gain, hit = isolation.trim_figures(1e-5, 1e-7, bound=2e-5)
+    assert gain == -math.inf
+    assert hit == 0
+
+
+def test_every_corner_has_a_positive_bound():
+    assert set(isolation.ERROR_BOUND) == {"tt", "ss", "ff"}
+    assert all(bound > 0 for bound in isolation.ERROR_BOUND.values())
+
+
+def test_a_corner_without_a_bound_takes_the_largest():
+    assert isolation.error_bound("ss_hot") == max(isolation.ERROR_BOUND.values())
+    assert isolation.error_bound("tt") == isolation.ERROR_BOUND["tt"]

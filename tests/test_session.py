@@ -74,7 +74,8 @@ def test_session_and_plain_deck_give_the_same_mismatch_sample(sample):
     run.mkdir()
     done = run_script(run, environment, [
         "bench = isolation.Bench(pathlib.Path('.'))",
-        f"print(repr(bench.measure(0, 1.8, 27.0, stop={STOP!r})))",
+        f"settings = isolation.dataclasses.replace(isolation.TESTBENCH, stop={STOP!r})",
+        "print(repr(bench.measure(0, 1.8, 27.0, settings)))",
     ])
     assert done.returncode == 0, done.stderr
     through_session = complex(done.stdout.strip().splitlines()[-1])
@@ -88,7 +89,8 @@ def test_session_and_plain_deck_give_the_same_mismatch_sample(sample):
         + isolation.BENCH.replace(".end\n", "")
     )
     record = run / "record.txt"
-    control = ["set num_threads=1"] + isolation.measure_commands(0, 1.8, 27.0, record, STOP)
+    settings = isolation.dataclasses.replace(isolation.TESTBENCH, stop=STOP)
+    control = ["set num_threads=1"] + isolation.measure_commands(0, 1.8, 27.0, record, settings)
     deck = run / "plain.sp"
     deck.write_text(deck_text + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, env=environment,

@@ -1,0 +1,88 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import converged
+
+OUTPUT = """trim_code = -4
+trim_runs = 10
+error_bound = 0.000e+00
+iso_zero_db = -80.000
+residue_phase_deg = -170.00
+trim_gain_db = 20.000
+trim_hit = 1
+iso_db = -100.000
+iso_db = -90.000
+iso_db = -85.000
+reference +0 1.8 27 -1.000000e-04 0.000000e+00 250.0
+reference -4 1.8 27 1.000000e-06 0.000000e+00 250.0
+reference -4 1.62 -40 3.000000e-05 0.000000e+00 250.0
+reference -4 1.98 85 -5.000000e-05 1.000000e-05 250.0
+testbench +0 1.8 27 -1.100000e-04 0.000000e+00 250.0
+testbench -4 1.8 27 1.000000e-06 2.000000e-06 250.0
+testbench -4 1.62 -40 3.000000e-05 0.000000e+00 250.0
+testbench -4 1.98 85 -5.000000e-05 1.000000e-05 250.0
+"""
+
+
+def test_parse_reads_names_held_values_and_phasors():
+    figures = converged.parse(OUTPUT)
+    assert figures["trim_code"] == -4
+    assert figures["iso_db"] == [-100.0, -90.0, -85.0]
+    assert figures["phasors"][("reference", -4, (1.62, -40.0))] == pytest.approx(3e-5)
+    assert figures["phasors"][("testbench", -4, (1.8, 27.0))] == pytest.approx(1e-6 + 2e-6j)
+    assert figures["cpu"][("reference", 0, (1.8, 27.0))] == pytest.approx(250.0)
+
+
+def test_testbench_error_is_the_largest_difference():
+    assert converged.testbench_error(converged.parse(OUTPUT)) == pytest.approx(1e-5)
+
+
+def test_testbench_error_needs_every_run():
+    text = "\n".join(line for line in OUTPUT.splitlines() if not line.startswith("testbench -4 1.62"))
+    with pytest.raises(ValueError, match="no testbench run"):
+        converged.testbench_error(converged.parse(text))
+
+
+def test_check_points_take_the_worst_held_value():
+    points = converged.check_points(converged.parse(OUTPUT))
+    assert points == [(0, (1.8, 27.0)), (-4, (1.8, 27.0)), (-4, (1.98, 85.0))]
+
+
+def test_check_points_in_the_other_order():
+    text = OUTPUT.replace("reference -4 1.62 -40 3.000000e-05", "reference -4 1.62 -40 9.000000e-05")
+    assert converged.check_points(converged.parse(text))[2] == (-4, (1.62, -40.0))
+
+
+def test_a_missing_figure_or_phasor_fails():
+    with pytest.raises(ValueError, match="trim_hit"):
+        converged.require(converged.parse(OUTPUT.replace("trim_hit = 1\n", "")), ("trim_hit",))
+    without = "\n".join(line for line in OUTPUT.splitlines() if not line.startswith("reference"))
+    with pytest.raises(ValueError, match="reference phasor"):
+        converged.require(converged.parse(without), ())
+    with pytest.raises(ValueError, match="iso_db"):
+        converged.require(converged.parse("trim_code = 1\n"), ())
+
+
+def test_a_garbled_phasor_line_is_not_read():
+    figures = converged.parse("reference +0 1.8 27 -1.0e-04 0.0\n")
+    assert figures["phasors"] == {}
+
+
+def test_largest_orders_by_residue_in_both_orders():
+    assert converged.largest({1: -90.0, 2: -80.0, 3: -85.0, 4: -95.0}) == [2, 3, 1]
+    assert converged.largest({1: -80.0, 2: -90.0, 3: -85.0, 4: -79.0}) == [4, 1, 3]
+
+
+def test_largest_needs_enough_samples():
+    with pytest.raises(ValueError):
+        converged.largest({1: -80.0, 2: -90.0})
+
+
+def test_for_check_takes_largest_median_and_smallest():
+    residues = {seed: -80.0 - seed for seed in range(1, 12)}
+    assert converged.for_check(residues) == [1, 6, 11]
