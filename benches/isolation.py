@@ -6,6 +6,7 @@ import dataclasses
 import math
 import os
 import pathlib
+import re
 import resource
 import sys
 
@@ -82,8 +83,10 @@ class Settings:
                 f"chgtol={self.chgtol:g}")
 
     def tighter(self, factor=10.0):
+        # abstol stays, because at 1e-13 A or less every run stops 40 fs in, at the decoder's
+        # power-down nodes, with 'timestep too small'
         return dataclasses.replace(self, reltol=self.reltol / factor, vntol=self.vntol / factor,
-                                   abstol=self.abstol / factor, chgtol=self.chgtol / factor)
+                                   chgtol=self.chgtol / factor)
 
     def longer(self, factor=4.0):
         return dataclasses.replace(self, stop=self.stop * factor)
@@ -96,8 +99,10 @@ TESTBENCH = Settings(reltol=1e-4, vntol=1e-6, abstol=1e-12, chgtol=1e-14, step=8
 REFERENCE = Settings(reltol=1e-6, vntol=1e-9, abstol=1e-12, chgtol=1e-18, step=8e-12, stop=32e-9)
 
 # largest difference of the testbench from the reference over every run of 'make converged' at
-# each corner, in units of the LO (run Y in the README)
+# each corner, in units of the LO (run Y in the README); the mismatch-free circuit has its own,
+# because its symmetry cancels most of the error
 ERROR_BOUND = {"tt": 2e-5, "ss": 2e-5, "ff": 5e-5}
+FLOOR_BOUND = 1e-6
 
 
 def bounded(value, bound):
@@ -116,8 +121,10 @@ def trim_figures(zero, trimmed, bound=0.0, required_db=12.0):
     return gain, 1 if gain >= required_db else 0
 
 
-def error_bound(corner_name):
+def error_bound(corner_name, header):
     """The testbench's error at a corner; a corner that the reference did not run takes the largest."""
+    if re.search(r"^\.param MC_MM_SWITCH=0\s*$", header, flags=re.M):
+        return FLOOR_BOUND
     if corner_name in ERROR_BOUND:
         return ERROR_BOUND[corner_name]
     return max(ERROR_BOUND.values())
@@ -137,27 +144,54 @@ def top_subcircuit():
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
 
 
-def write_deck(folder):
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+def without_tolerances(header):
+    """The header with its tolerances taken out of the .option lines, so that the deck's own hold."""
+    pattern = re.compile(r"\s+(reltol|vntol|abstol|chgtol)=\S+", flags=re.I)
+    return "\n".join(pattern.sub("", line) if line.lower().startswith(".option") else line
+                     for line in header.splitlines()) + "\n"
+
+
+def bench_text(ground):
+    """The bench on the simulator's ground, or on vss held at ground by a source.
+
+    With the source in place, runs at reltol 1e-7 stop 40 fs in at the decoder's power-down
+    nodes, so it is there only where the ground is moved.
+    """
+    if ground:
+        return BENCH
+    lines = [line for line in BENCH.splitlines() if not line.startswith(("vground ", "* every source"))]
+    return re.sub(r"\bvss\b", "0", "\n".join(lines)) + "\n"
+
+
+def write_deck(folder, settings=TESTBENCH):
+    """The deck, read with the tolerances of its main runs.
+
+    The header's tolerances are taken out, so that the deck carries one set of them.
+    """
+    header = without_tolerances(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text())
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    options = "." + settings.option_line() + "\n"
     deck = folder / "isolation.sp"
-    deck.write_text("* fatmixer isolation\n" + header + "\n" + netlist + "\n" + top_subcircuit() + "\n" + BENCH)
+    deck.write_text("* fatmixer isolation\n" + header + "\n" + netlist + "\n" + top_subcircuit() + "\n" + options
+                    + bench_text(settings.ground))
     return deck
 
 
-def measure_commands(pins, vdd, temp, record, settings=TESTBENCH):
+def measure_commands(pins, vdd, temp, record, settings=TESTBENCH, read_with=None):
     """One feedthrough run of the deck, the same lines in a session and in a plain deck's .control.
 
-    reset returns every option to the deck's, so the temperature and the tolerances are set after it.
+    reset returns every option to the deck's, so the temperature is set after it, and so are the
+    tolerances where the deck was read with others.
     """
     start = settings.stop - (PERIODS + 1) / F_LO
+    tolerances = [] if read_with and read_with.option_line() == settings.option_line() else [settings.option_line()]
     return [
         f"alterparam code={pins}",
         f"alterparam vdd={vdd}",
         f"alterparam ground={settings.ground:g}",
         "reset",
         f"option temp={temp}",
-        settings.option_line(),
+        *tolerances,
         "save v(ifp) v(ifn) v(lop) v(lon)",
         f"tran {settings.step / 2:.6e} {settings.stop:.6e} {start:.6e} {settings.step:.6e}",
         "let ifd = v(ifp) - v(ifn)",
@@ -171,10 +205,11 @@ def measure_commands(pins, vdd, temp, record, settings=TESTBENCH):
 
 
 class Bench:
-    def __init__(self, folder):
+    def __init__(self, folder, settings=TESTBENCH):
         self.folder = folder
         self.session = Session(folder / "ngspice.log")
-        self.session.source(write_deck(folder))
+        self.session.source(write_deck(folder, settings))
+        self.read_with = settings
         self.runs = 0
         self.cpu = 0.0
 
@@ -182,7 +217,7 @@ class Bench:
         """Complex feedthrough, IF over LO, at one pin code, supply and temperature."""
         record = self.folder / f"record_{self.runs:02d}.txt"
         before = resource.getrusage(resource.RUSAGE_SELF)
-        for line in measure_commands(pins, vdd, temp, record, settings):
+        for line in measure_commands(pins, vdd, temp, record, settings, self.read_with):
             self.session.command(line)
         after = resource.getrusage(resource.RUSAGE_SELF)
         self.cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -238,18 +273,20 @@ def main():
     corner = (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
     reference = "--reference" in arguments
     settings = REFERENCE if reference else TESTBENCH
-    bound = 0.0 if reference else error_bound(os.environ.get("SIGNOFF_CORNER", ""))
-    bench = Bench(folder)
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    bound = 0.0 if reference else error_bound(os.environ.get("SIGNOFF_CORNER", ""), header)
 
     # one run: --measure CODE VDD TEMP SETTINGS, for the convergence check
     if "--measure" in arguments:
         code, vdd, temp, name = arguments[arguments.index("--measure") + 1:][:4]
         point = (float(vdd), float(temp))
+        bench = Bench(folder, SETTINGS[name])
         value = bench.measure(trim.to_pins(int(code)), *point, SETTINGS[name])
         bench.session.close()
         print_phasor(name, int(code), point, value, bench.cpu)
         return
 
+    bench = Bench(folder, settings)
     if "--zero-only" in arguments:
         zero = bench.measure(trim.to_pins(0), *TRIM_POINT, settings)
         bench.session.close()

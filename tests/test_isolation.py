@@ -83,14 +83,34 @@ def test_the_deck_sets_no_tolerance_of_its_own():
         assert name not in isolation.BENCH
 
 
+def test_a_deck_read_with_the_same_tolerances_gets_no_option_line():
+    commands = isolation.measure_commands(0, 1.8, 27.0, "record.txt", isolation.REFERENCE, isolation.REFERENCE)
+    assert not [line for line in commands if line.startswith("option reltol")]
+    commands = isolation.measure_commands(0, 1.8, 27.0, "record.txt", isolation.TESTBENCH, isolation.REFERENCE)
+    assert "option reltol=0.0001 vntol=1e-06 abstol=1e-12 chgtol=1e-14" in commands
+
+
+def test_the_header_loses_its_tolerances_and_keeps_its_seed():
+    header = "* tt sample 3\n.option seed=3 reltol=1e-4\n.options chgtol=1e-14 method=gear\n.temp 27\n"
+    assert isolation.without_tolerances(header) == "* tt sample 3\n.option seed=3\n.options method=gear\n.temp 27\n"
+
+
+def test_the_bench_stays_on_ground_unless_it_is_moved():
+    grounded = isolation.bench_text(0.0)
+    assert "vground" not in grounded and "vss" not in grounded
+    assert "rifp ifp 0 10k" in grounded and "vdd vdd 0 {vdd}" in grounded
+    moved = isolation.bench_text(-1.23)
+    assert "vground vss 0 {ground}" in moved and "rifp ifp vss 10k" in moved
+
+
 def test_reference_commands_carry_the_reference_tolerances():
     commands = isolation.measure_commands(0, 1.8, 27.0, "record.txt", isolation.REFERENCE)
     assert "option reltol=1e-06 vntol=1e-09 abstol=1e-12 chgtol=1e-18" in commands
 
 
-def test_tighter_divides_every_tolerance_and_keeps_step_and_stop():
+def test_tighter_divides_the_tolerances_but_abstol_and_keeps_step_and_stop():
     tighter = VALIDATED.tighter()
-    assert (tighter.reltol, tighter.vntol, tighter.abstol, tighter.chgtol) == pytest.approx((1e-5, 1e-7, 1e-13, 1e-15))
+    assert (tighter.reltol, tighter.vntol, tighter.abstol, tighter.chgtol) == pytest.approx((1e-5, 1e-7, 1e-12, 1e-15))
     assert (tighter.step, tighter.stop) == (VALIDATED.step, VALIDATED.stop)
 
 
@@ -122,6 +142,16 @@ def test_every_corner_has_a_positive_bound():
     assert all(bound > 0 for bound in isolation.ERROR_BOUND.values())
 
 
+SAMPLE = "* tt sample 3\n.param MC_MM_SWITCH=1\n.option seed=3\n"
+NOMINAL = "* tt\n.param MC_MM_SWITCH=0\n.option seed=1\n"
+
+
 def test_a_corner_without_a_bound_takes_the_largest():
-    assert isolation.error_bound("ss_hot") == max(isolation.ERROR_BOUND.values())
-    assert isolation.error_bound("tt") == isolation.ERROR_BOUND["tt"]
+    assert isolation.error_bound("ss_hot", SAMPLE) == max(isolation.ERROR_BOUND.values())
+    assert isolation.error_bound("tt", SAMPLE) == isolation.ERROR_BOUND["tt"]
+
+
+def test_the_mismatch_free_circuit_takes_the_floor_bound():
+    assert isolation.error_bound("tt", NOMINAL) == isolation.FLOOR_BOUND
+    assert isolation.error_bound("ff", NOMINAL) == isolation.FLOOR_BOUND
+    assert isolation.FLOOR_BOUND > 0

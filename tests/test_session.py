@@ -83,14 +83,16 @@ def test_session_and_plain_deck_give_the_same_mismatch_sample(sample):
     run = folder / "plain"
     run.mkdir()
     environment = dict(environment, SIGNOFF_DIR=str(run))
-    deck_text = (
-        "* fatmixer isolation\n" + pathlib.Path(environment["SIGNOFF_HEADER"]).read_text() + "\n"
-        + pathlib.Path(environment["SIGNOFF_NETLIST"]).read_text() + "\n" + isolation.top_subcircuit() + "\n"
-        + isolation.BENCH.replace(".end\n", "")
-    )
-    record = run / "record.txt"
     settings = isolation.dataclasses.replace(isolation.TESTBENCH, stop=STOP)
-    control = ["set num_threads=1"] + isolation.measure_commands(0, 1.8, 27.0, record, settings)
+    saved = dict(isolation.os.environ)
+    isolation.os.environ.update(environment)
+    try:
+        deck_text = isolation.write_deck(run, settings).read_text().replace(".end\n", "")
+    finally:
+        isolation.os.environ.clear()
+        isolation.os.environ.update(saved)
+    record = run / "record.txt"
+    control = ["set num_threads=1"] + isolation.measure_commands(0, 1.8, 27.0, record, settings, settings)
     deck = run / "plain.sp"
     deck.write_text(deck_text + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, env=environment,
