@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import isolation
 import trimstats
+from fatmixer import trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LARGEST = 3
@@ -53,11 +54,17 @@ def require(figures, names):
         raise ValueError("no reference phasor in the isolation output")
 
 
-def testbench_error(figures):
-    """Largest difference of the testbench's settings from the reference over the runs of one sample."""
+def testbench_error(figures, full_scale=False):
+    """Largest difference of the testbench's settings from the reference over the runs of one sample.
+
+    The full-scale codes only steer the search, unless the search keeps one, so they are left out
+    unless asked for, and the error is that of the zero code and of the codes that can be trimmed
+    and held.
+    """
     errors = []
     for (name, code, point), value in figures["phasors"].items():
-        if name == "reference":
+        steering = abs(code) == trim.FULL_SCALE and code != figures.get("trim_code")
+        if name == "reference" and steering == full_scale:
             other = figures["phasors"].get(("testbench", code, point))
             if other is None:
                 raise ValueError(f"no testbench run for code {code} at {point}")
@@ -196,6 +203,7 @@ def main():
     if samples:
         print(f"iso_db = {max(max(results[seed]['iso_db']) for seed in samples):.3f}")
         print(f"testbench_error = {max(testbench_error(results[seed]) for seed in samples):.3e}")
+        print(f"full_scale_testbench_error = {max(testbench_error(results[seed], True) for seed in samples):.3e}")
     if reference_cpu and testbench_cpu:
         print(f"reference_run_cpu_s = {sum(reference_cpu) / len(reference_cpu):.1f}")
         print(f"testbench_run_cpu_s = {sum(testbench_cpu) / len(testbench_cpu):.1f}")

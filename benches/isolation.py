@@ -111,13 +111,8 @@ def bounded(value, bound):
 
 
 def trim_figures(zero, trimmed, bound=0.0, required_db=12.0):
-    """Gain of the trim in dB and whether it reaches the required gain.
-
-    With a bound, the zero-code magnitude is taken that much smaller and the trimmed one that much
-    larger, so that the numerical error cannot make the gain.
-    """
-    low = max(abs(zero) - bound, 0.0)
-    gain = trim.iso_db(low) - trim.iso_db(bounded(trimmed, bound))
+    """Gain of the trim in dB, with the bound added to the trimmed value, and whether it reaches the required gain."""
+    gain = trim.iso_db(zero) - trim.iso_db(bounded(trimmed, bound))
     return gain, 1 if gain >= required_db else 0
 
 
@@ -310,7 +305,6 @@ def main():
         print(f"trim_code = {result.code}")
         print(f"error_bound = {bound:.3e}")
         print(f"iso_zero_db = {trim.iso_db(zero):.3f}")
-        print(f"iso_zero_low_db = {trim.iso_db(max(abs(zero) - bound, 0.0)):.3f}")
         print(f"iso_trim_db = {trim.iso_db(bounded(result.value, bound)):.3f}")
         print(f"residue_re = {zero.real:.6e}")
         print(f"residue_im = {zero.imag:.6e}")

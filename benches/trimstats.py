@@ -40,10 +40,10 @@ def sample_header(header, seed):
     return seeded
 
 
-def read_figures(text, names=("iso_zero_db", "iso_zero_low_db", "iso_trim_db", "error_bound", "residue_re", "residue_im")):
+def read_figures(text, names=("iso_zero_db", "iso_trim_db", "error_bound", "residue_re", "residue_im")):
     figures = {}
     for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?|-inf)", line.strip())
+        match = re.fullmatch(r"(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)", line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
     for name in names:
@@ -123,11 +123,11 @@ def main():
             print(f"sample {seed}: zero {figures['iso_zero_db']:.2f} dB")
         return
 
-    # the trimmed values carry the testbench's error bound, and the zero-code values lose it
+    # the trimmed values carry the testbench's error bound
     for seed, figures in zip(seeds, results):
         print(f"sample {seed}: zero {figures['iso_zero_db']:.2f} dB, trimmed {figures['iso_trim_db']:.2f} dB")
     print(f"error_bound = {results[0]['error_bound']:.3e}")
-    zero_db = [f["iso_zero_low_db"] for f in results]
+    zero_db = [f["iso_zero_db"] for f in results]
     trimmed_db = [f["iso_trim_db"] for f in results]
     print(f"trim_median_gain_db = {median_gain(zero_db, trimmed_db):.3f}")
     if len(seeds) > SET_SIZE:

@@ -42,6 +42,19 @@ def test_testbench_error_is_the_largest_difference():
     assert converged.testbench_error(converged.parse(OUTPUT)) == pytest.approx(1e-5)
 
 
+def test_full_scale_codes_have_their_own_error():
+    text = OUTPUT + "reference +15 1.8 27 2.500000e-04 0.000000e+00 250.0\ntestbench +15 1.8 27 3.000000e-04 0.000000e+00 7.0\n"
+    figures = converged.parse(text)
+    assert converged.testbench_error(figures) == pytest.approx(1e-5)
+    assert converged.testbench_error(figures, full_scale=True) == pytest.approx(5e-5)
+
+
+def test_a_kept_full_scale_code_counts_with_the_trimmed_ones():
+    text = OUTPUT.replace("trim_code = -4", "trim_code = 15")
+    text += "reference +15 1.8 27 2.500000e-04 0.000000e+00 250.0\ntestbench +15 1.8 27 3.000000e-04 0.000000e+00 7.0\n"
+    assert converged.testbench_error(converged.parse(text)) == pytest.approx(5e-5)
+
+
 def test_testbench_error_needs_every_run():
     text = "\n".join(line for line in OUTPUT.splitlines() if not line.startswith("testbench -4 1.62"))
     with pytest.raises(ValueError, match="no testbench run"):

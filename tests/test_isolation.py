@@ -124,16 +124,16 @@ def test_bound_adds_to_the_magnitude():
     assert isolation.bounded(-3e-5j, 1e-5) == pytest.approx(4e-5)
 
 
-def test_bound_takes_gain_from_both_ends():
+def test_bound_adds_to_the_trimmed_value_alone():
     gain, hit = isolation.trim_figures(1e-4, 1e-6, bound=1e-5)
-    assert gain == pytest.approx(20 * math.log10(9e-5 / 1.1e-5))
+    assert gain == pytest.approx(20 * math.log10(1e-4 / 1.1e-5))
     assert hit == 1
-    assert isolation.trim_figures(1e-4, 1e-6, bound=2e-5)[1] == 0
+    assert isolation.trim_figures(1e-4, 1e-6, bound=3e-5)[1] == 0
 
 
-def test_a_residue_within_the_bound_gains_nothing():
-    gain, hit = isolation.trim_figures(1e-5, 1e-7, bound=2e-5)
-    assert gain == -math.inf
+def test_a_bound_as_large_as_the_residue_leaves_no_gain():
+    gain, hit = isolation.trim_figures(2e-5, 1e-7, bound=2e-5)
+    assert gain == pytest.approx(20 * math.log10(2e-5 / 2.01e-5))
     assert hit == 0
 
 

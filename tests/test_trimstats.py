@@ -57,10 +57,8 @@ def test_sample_header_without_a_seed_fails():
 
 def test_read_figures():
     figures = trimstats.read_figures("trim_code = -3\nerror_bound = 2.000e-05\niso_zero_db = -77.125\n"
-                                     "iso_zero_low_db = -inf\niso_trim_db = -93.5\n"
-                                     "residue_re = -1.25e-04\nresidue_im = 3e-05\n")
+                                     "iso_trim_db = -93.5\nresidue_re = -1.25e-04\nresidue_im = 3e-05\n")
     assert figures["iso_zero_db"] == pytest.approx(-77.125)
-    assert figures["iso_zero_low_db"] == float("-inf")
     assert figures["error_bound"] == pytest.approx(2e-5)
     assert figures["iso_trim_db"] == pytest.approx(-93.5)
     assert figures["residue_re"] == pytest.approx(-1.25e-4)
