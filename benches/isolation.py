@@ -98,11 +98,12 @@ TESTBENCH = Settings(reltol=1e-4, vntol=1e-6, abstol=1e-12, chgtol=1e-14, step=8
 # converged settings, shown against tolerances ten times tighter and a stop four times longer
 REFERENCE = Settings(reltol=1e-6, vntol=1e-9, abstol=1e-12, chgtol=1e-18, step=8e-12, stop=32e-9)
 
-# largest difference of the testbench from the reference over every run of 'make converged' at
-# each corner, in units of the LO (run Y in the README); the mismatch-free circuit has its own,
-# because its symmetry cancels most of the error
-ERROR_BOUND = {"tt": 2e-5, "ss": 2e-5, "ff": 5e-5}
-FLOOR_BOUND = 1e-6
+# largest difference of the testbench from the reference over the zero-code, trimmed and held runs
+# of 'make converged' at each corner, in units of the LO, rounded up (run AA in the README: 4.87e-5,
+# 2.25e-5 and 3.76e-5); the mismatch-free circuit has its own (1.06e-5), because its symmetry
+# cancels most of the error
+ERROR_BOUND = {"tt": 4.9e-5, "ss": 2.3e-5, "ff": 3.8e-5}
+FLOOR_BOUND = 1.1e-5
 
 
 def bounded(value, bound):

@@ -6,7 +6,8 @@ shown by a case worked by hand from the plan and the kit's model files, not by s
 corrected for each, and the last column names the testbench or run that now covers it. Findings R1 to
 R12 come from the first review. Finding S1 comes from a second reading of the plan and the
 specification. Findings F1 to F7 come from a review of the first transistor-level cut, and each of them
-was measured on that circuit.
+was measured on that circuit. Findings F8 and F10 come from a review of the signed-off drawn core, and
+were measured on its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -170,3 +171,23 @@ was measured on that circuit.
        (TRIM_DRAW, to be given beside ``--seed``). The output file is removed and ignored, and CI
        installs gdstk and matplotlib.
      - tests/test_trimstats.py (seeds of a draw)
+   * - F8
+     - On a mismatch draw at tt with the extracted core, the isolation testbench's tolerances (reltol
+       1e-4, default chgtol) left 1e-5 to 6e-5 of the LO of numerical error on each residue. The
+       search on the largest sample picked code -7 and read -91.0 dB, where with chgtol 1e-18 the
+       same code read about -84 dB and the search picked -12, and trim_gain read 0.64, 0.27 or 0.45
+       by the settings alone.
+     - serious
+     - ``make converged`` runs the whole procedure at reltol 1e-6, vntol 1e-9 and chgtol 1e-18 on
+       every sample at tt and the three largest residues at ss and ff, checked against tolerances ten
+       times tighter and a stop four times longer. No cheaper arrangement came within 3e-6 of it in
+       three attempts, so CI keeps its testbench and adds the testbench's measured error at the
+       corner to every trimmed and held value, the trimmed value of the trim gain included. A test holds
+       the testbench's tolerances to the validated ones.
+     - run AA (``make converged``), run AB (CI with the bound), tests/test_isolation.py
+   * - F10
+     - The cg row was judged at each corner's own supply and temperature only. At ff with 1.62 V and
+       85 C the extracted core gives 6.68 dB, 0.68 dB over the limit, a point that no run covered.
+     - serious
+     - The cg row is taken at 1.62 and 1.98 V and at -40 and 85 C at every corner, 12 points.
+     - convert testbench in CI, run AB

@@ -159,3 +159,7 @@ Attempt 2, the bank's switches at 0.5 um length, widened to the same on-resistan
 Attempt 3, full scale raised by 39 % with trim capacitors of 7.79 um instead of 7.17 um (run W): seed 40 trims to -92.1 dB at code +15 and holds -79.1 dB at worst (1.62 V, -40 C), which meets the aim. Full scale is then about 4.2 sigma at tt and the LSB 0.28 sigma, outside the 2.5 to 3 sigma that the design review set so that the LSB stays near 0.2 sigma (Trim section of the design review, R9 as revised by F2). Not adopted here: it trades the review's range for the stress case, and the trim-gain rows and the trim-set figure would have to be measured again with it.
 
 Analysis: full scale at ff is 0.83 of tt's because the injection goes as C^2 r^2 / ron and the ff corner takes the low passives (MIM capacitance -11 %, poly -12.7 %), while the residue follows the devices only. With full scale at the top of the review's range, a residue of 3.5 sigma at ff is left partly trimmed by about 1 sigma, and that remainder grows with the residue's T^-1.5 to the -75 dB limit at -40 C. Holding it under -78 dB needs about 3.5 sigma of full scale at ff (attempt 3), or a bank whose injection does not fall with the passive corner and follows the residue's temperature law within about 10 %. The case stays in signoff/pending with the best figure of the design as built (-73.9 dB) and of attempt 3 (-79.1 dB).
+
+## Trim rows judged at the numerical floor
+
+The trim_gain and trim_median rows were met in every CI run, but on a draw of samples other than signoff's, the isolation testbench's tolerances (reltol 1e-4 with the default chgtol) left 1e-5 to 6e-5 of the LO of numerical error on each residue, as large as the trimmed values. The search on the largest sample picked code -7 and read -91.0 dB where a tighter run read about -84 dB for the same code, and the share of samples gaining 12 dB read 0.64, 0.27 or 0.45 by the settings alone. The rows were met by numerical chance as much as by the circuit. A converged reference (`make converged`, doc/trim.md, Converged reference) now runs the whole procedure at reltol 1e-6, vntol 1e-9 and chgtol 1e-18, and the testbench's error against it is added to every trimmed and held value that CI judges. {note_result}
