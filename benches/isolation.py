@@ -83,7 +83,7 @@ class Settings:
                 f"chgtol={self.chgtol:g}")
 
     def tighter(self, factor=10.0):
-        # abstol stays, because at 1e-13 A or less every run stops 40 fs in, at the decoder's
+        # abstol stays, because at 1e-15 A a run at reltol 1e-7 stops 40 fs in, at the decoder's
         # power-down nodes, with 'timestep too small'
         return dataclasses.replace(self, reltol=self.reltol / factor, vntol=self.vntol / factor,
                                    chgtol=self.chgtol / factor)

@@ -180,7 +180,8 @@ were measured on its extraction.
      - serious
      - ``make converged`` runs the whole procedure at reltol 1e-6, vntol 1e-9 and chgtol 1e-18 on
        every sample at tt and the three largest residues at ss and ff, checked against tolerances ten
-       times tighter and a stop four times longer. No cheaper arrangement came within 3e-6 of it in
+       times tighter and a stop four times longer on three samples (good to about 7e-6 of the LO
+       against an aim of 3e-6, pending item). No cheaper arrangement came within 3e-6 of it in
        three attempts, so CI keeps its testbench and adds the testbench's measured error at the
        corner to every trimmed and held value, the trimmed value of the trim gain included. A test holds
        the testbench's tolerances to the validated ones.

@@ -60,25 +60,39 @@ Every figure below names the run that made it and whether it comes from the extr
 | V | seed 40 scaled to 3.5 sigma at ff (run L's deck) and the mismatch-free core at ff, codes 0 and +15 at the trim point and the four extremes, through the session at 8 ps, the trim point again with reltol 1e-6, vntol 1e-9 and chgtol 1e-18; and the on-resistance of the LSB bank switch at 0.15, 0.5, 1 and 2 um length at ff (doc/design_notes.md, A 3.5 sigma residue at ff) | ff48cb4 |
 | W | the isolation testbench on run L's seed-40 deck at ff, with the extracted core as drawn, with its bank switches at 0.5 um (and, codes 0 and +15 only, 1 um) length widened to the same on-resistance, and with trim capacitors of 7.79 um; each variant an edit of the extracted netlist, not a drawn layout | ff48cb4 |
 | X | `bash .ci/run` on a fresh clone as in run T, after the tail became a net of fm_core; every figure of run T again, 15.6 minutes on 8 cores and 86 CPU minutes. The same run on 55d9149 failed, because the powerdown testbench still named the tail by its old extracted name | adc3a7b |
+| Y | single isolation runs of the zero code at the trim point on signoff's samples 11, 9 and 5 at tt, at the testbench's settings and at a dozen tighter or finer ones (doc/trim.md, Converged reference) | 96561b2 |
+| Z | the same three samples run for 128 ns at the testbench's and at the reference's settings, the phasor fitted over every 24-period window and over the last 96 and 240 periods | 96561b2 |
+| AA | `make converged`: the whole isolation procedure at the reference's settings on the 11 samples and the mismatch-free circuit at tt and the three largest residues at ss and ff, each run repeated at the testbench's settings, with the tighter check and three cheaper arrangements on three samples at tt; samples 1 and 5 at tt stopped with 'timestep too small' while their decks still set the tolerances by an option line after each reset and held VSS on a 0 V source, and were rerun with the tolerances in the deck; samples 1, 7, 8, 9 and 10 and the mismatch-free circuit at tt and sample 3 at ff ran the same search and held points with each run in a process of its own; the figures are taken from each sample's log with converged.py's parse and testbench_error; 1250 CPU minutes in the finished runs, about three hours on 8 cores | db8f5b8 to 9b95bc8, the same circuits |
+| AB | `bash .ci/run` on a fresh clone, with an empty HOME and environment, no standard input and a read-only copy of shared/ beside it, with the error bounds of run AA in the isolation testbench and the conversion gain at 12 supply and temperature points | 9b95bc8 |
+
+In run AB, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 8 of 18 rows met. The open rows are the model and logic rows, which are not built yet, and trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the converged reference meets (run AA).
 
 | Row | Limit | Figure | Where | From | Run | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain (cg) | at least 6 dB | 6.98 dB (9.22 at tt, 11.16 at ss) | ff | E | T | met |
-| Isolation, trimmed at 1.8 V and 27 C and held (iso) | at most -75 dB | -81.1 dB, worst of 165 held values | ff, sample 1 | E | T | met |
-| Samples gaining 12 dB by trim (trim_gain) | at least 0.5 | 0.73 | tt | E | T | met |
-| Median isolation at code zero less median after trim (trim_median) | at least 12 dB | 17.6 dB | tt | E | T | met |
-| Isolation of the mismatch-free circuit (iso_floor) | at most -100 dB | -102.5 dB | tt, held at 1.98 V and -40 C | E | T | met |
+| Conversion gain (cg) | at least 6 dB | 6.68 dB, worst of 12 supply and temperature points at each corner | ff, 1.62 V, 85 C | E | AB | met |
+| Isolation, trimmed at 1.8 V and 27 C and held (iso) | at most -75 dB | -78.0 dB, worst of 165 held values with the testbench's error bound added; -90.6 dB at the reference's settings (run AA) | ff, sample 1 | E | AB | met |
+| Samples gaining 12 dB by trim (trim_gain) | at least 0.5 | 0 with the bound added to the trimmed values; 1.0 at the reference's settings (run AA) | tt | E | AB | pending |
+| Median isolation at code zero less median after trim (trim_median) | at least 12 dB | -0.5 dB with the bound; 19.5 dB at the reference's settings (run AA) | tt | E | AB | pending |
+| Isolation of the mismatch-free circuit (iso_floor) | at most -100 dB | -94.6 dB with the bound; -104.8 dB at the reference's settings (run AA) | tt, held at 1.98 V and -40 C | E | AB | pending |
 | Two-tone IIP3 (iip3) | at least -10 dBm | not built | | M | | pending |
-| Supply power (power) | at most 5 mW | 2.69 mW | tt | E | T | met |
-| Power-down current with the LO applied (pd_current) | at most 2 uA | 0.012 uA | ff, 85 C, 1.98 V | E | T | met |
-| Floating nodes in power-down (pd_float) | 0 | 0 | tt, ss, ff | E | T | met |
-| Wake-up to within 1 dB (wakeup) | at most 1 us | 0.38 us | ss | E | T | met |
+| Supply power (power) | at most 5 mW | 2.69 mW | tt | E | AB | met |
+| Power-down current with the LO applied (pd_current) | at most 2 uA | 0.012 uA | ff, 85 C, 1.98 V | E | AB | met |
+| Floating nodes in power-down (pd_float) | 0 | 0 | tt, ss, ff | E | AB | met |
+| Wake-up to within 1 dB (wakeup) | at most 1 us | 0.38 us | ss | E | AB | met |
 | DSB noise figure (nf, stretch) | at most 16 dB | not built | | M | | pending |
-| Conversion at tt with both pairs at full scale (function_tt) | at least 6 dB | 9.21 dB | tt, code 31 | E | T | met |
-| Conversion at every corner with both pairs at full scale (function) | at least 6 dB | 6.97 dB | ff, code 31 | E | T | met |
+| Conversion at tt with both pairs at full scale (function_tt) | at least 6 dB | 9.21 dB | tt, code 31 | E | AB | met |
+| Conversion at every corner with both pairs at full scale (function) | at least 6 dB | 6.98 dB | ff, code 31 | E | AB | met |
 | Model against transistors (model_agreement) | at most 0.5 dB | not built | | M | | pending |
 | Logic testbench, reset test and flow | 0 failures, 0 unknown, slack at least 0, 0 violations | not built | | | | pending |
-| Drawn core: DRC, LVS, LO-to-IF coupling asymmetry | 0 errors, match, at most 0.05 fF | 0, match, 0.037 fF | ss | E | T | met |
+| Drawn core: DRC, LVS, LO-to-IF coupling asymmetry | 0 errors, match, at most 0.05 fF | 0, match, 0.037 fF | ss | E | AB | met |
+
+Conversion gain at every corner over the supply and temperature range (cg, run AB, the core extracted):
+
+| Corner | 1.62 V, -40 C | 1.98 V, -40 C | 1.62 V, 85 C | 1.98 V, 85 C |
+|---|---|---|---|---|
+| tt | 10.22 dB | 10.52 dB | 7.99 dB | 8.27 dB |
+| ss | 11.16 dB | 11.59 dB | 8.62 dB | 9.40 dB |
+| ff | 9.09 dB | 9.36 dB | 6.68 dB | 6.98 dB |
 
 Headroom and power from the convert testbench in run T (minimum over the last 100 ns of tail and pair drain-source voltage, mean quad source and IF levels):
 
@@ -90,15 +104,18 @@ Headroom and power from the convert testbench in run T (minimum over the last 10
 
 The extraction costs about 0.8 dB of gain at ff against the schematic, which gave 7.81 dB before the termination was changed (doc/design_notes.md, Conversion gain at ff).
 
-Isolation by corner in run T, over the 11 samples of each corner (the samples of ss and ff are other draws than those of tt):
+The isolation testbench that CI runs (reltol 1e-4 with the default chgtol) carries up to 4.9e-5 of the LO of numerical error against a converged reference, as large as the residues it trims, so its trimmed and held values are judged with that error added (doc/trim.md, Converged reference). The reference runs the same procedure at reltol 1e-6, vntol 1e-9 and chgtol 1e-18 (`make converged`, run AA). Its figures decide whether the circuit meets the isolation rows. CI's figures, with the bound, are what CI can show.
 
-| Corner | Median at code zero | Median after trim | Worst held value | Wake-up |
+| Row | Limit | Reference, run AA (E) | CI with the bound, run AB (E) | Status in CI |
 |---|---|---|---|---|
-| tt | -85.5 dB | -103.2 dB | -86.0 dB | 0.33 us |
-| ss | -86.4 dB | -101.7 dB | -90.4 dB | 0.38 us |
-| ff | -84.4 dB | -99.1 dB | -81.1 dB | 0.29 us |
+| iso, worst held value | at most -75 dB | -92.4 dB at tt, -92.7 dB at ss, -90.6 dB at ff | -80.1 dB at tt, -85.5 dB at ss, -78.0 dB at ff | met |
+| trim_gain, share gaining 12 dB | at least 0.5 | 1.0 (11 of 11, 13.5 to 32.9 dB) | 0 | pending |
+| trim_median, median gain | at least 12 dB | 19.5 dB | -0.5 dB | pending |
+| iso_floor, mismatch-free circuit | at most -100 dB | -104.8 dB (1.98 V, -40 C) | -94.6 dB | pending |
 
-Over the 96 samples of run Q the zero-code residue is -81.5 dB rms along its principal axis and 0.156 of that across it, and the median isolation improves by 15.8 dB. Over random sets of 11 of those samples, 91.6 % reach a median gain of 12 dB (aim 95 %). Full scale is 2.99 sigma at tt, 3.39 at ss and 2.44 to 2.71 at ff (run R). The isolation transient carries a numerical error of about 1.9e-5 of the LO at the testbenches' tolerances (doc/trim.md, Numerical floor), so trimmed figures below about -95 dB, the residue's minor axis and its angle to the injection are not resolved by them. With tight tolerances, 32 samples give a minor axis of 0.053 and a residue axis within about 1 degree of the injection's (run U). A residue of 3.5 sigma at ff, trimmed and held, reads -73.9 dB at 1.98 V and -40 C on the positive side (run L), which misses the limit, because the bank's steps follow the on-resistance of its switches over supply and temperature (doc/design_notes.md, A 3.5 sigma residue at ff). Both stand in signoff/pending.
+Run AA takes the 11 samples at tt and the three largest residues of the 11 at ss and at ff. At tt the zero-code isolation has a median of -84.4 dB and the trimmed one -103.9 dB, at ss -82.7 and -101.6 dB, and at ff -80.6 and -103.2 dB. The testbench's largest error against it is 4.87e-5 of the LO at tt, 2.25e-5 at ss and 3.76e-5 at ff, and 1.06e-5 on the mismatch-free circuit, which CI adds to every trimmed and held value (bounds 4.9e-5, 2.3e-5, 3.8e-5 and 1.1e-5). No cheaper arrangement came within 3e-6 of the reference in three attempts. The reference itself agrees with tolerances ten times tighter within 2e-6 at code zero on three samples and within 6.6e-6 at the trimmed and held values checked, and within 6.6e-6 with a stop four times longer, so it is good to about 7e-6 against an aim of 3e-6. With that much added to every trimmed value, trim_gain would read 0.45 and trim_median 13.3 dB (pending item reference-convergence).
+
+Over the 11 samples of run AA at tt the zero-code residue is -84.3 dB rms along its principal axis and 0.046 of that across it, and the axis lies within 0.7 degree of the full-scale injection, which meets the aims of 0.08 and 2 degrees that run Q, at the testbench's tolerances, missed (0.156 and 4.4 degrees over 96 samples). Full scale is 2.99 sigma at tt, 3.39 at ss and 2.44 to 2.71 at ff (run R, at the testbench's tolerances). Over random sets of 11 of run Q's 96 samples, 91.6 % reach a median gain of 12 dB (aim 95 %), a figure that the search at the reference's settings has not been run to confirm. A residue of 3.5 sigma at ff, trimmed and held, reads -73.9 dB at 1.98 V and -40 C on the positive side at the testbench's tolerances (run L), which misses the limit, because the bank's steps follow the on-resistance of its switches over supply and temperature (doc/design_notes.md, A 3.5 sigma residue at ff). Both stand in signoff/pending.
 
 At the crossings of sweeps/crossings.toml (run S for convert at code zero, powerdown and wakeup, run N for the isolation testbench on three samples), every row that these testbenches hold is met with the core extracted, except the mismatch-free floor, which reads -99.5 to -99.6 dB at tt_rlow, ss_rlow and ff_rhigh (pending item crossing-floor):
 
@@ -132,7 +149,7 @@ make convert
 make test
 ```
 
-`make convert` runs `signoff sim signoff/fatmixer.toml convert --corner tt`, and `make test` runs `python3 -m pytest -q -p no:cacheprovider tests`. `make isolation`, `make powerdown`, `make wakeup`, `make trimpath` and `make bank` run the other testbenches at one corner (`CORNER=ss` or `CORNER=ff` selects another), after `make annotate` has drawn and extracted the core. `make core` signs off the drawn core, `make residue` runs the sensitivity testbench on the schematic, `make trimsets` runs the trim search on 96 samples at tt, `make sigma` the zero-code residue of the same samples alone, `make stress` two samples scaled at ff to a residue of 3.5 sigma, and `make crossings` the short testbenches at the crossings of sweeps/crossings.toml. `make ctrl` regenerates circuits/fm_ctrl.spice from the RTL, and `make gmid` regenerates the gm/ID tables in doc/gmid.
+`make convert` runs `signoff sim signoff/fatmixer.toml convert --corner tt`, and `make test` runs `python3 -m pytest -q -p no:cacheprovider tests`. `make isolation`, `make powerdown`, `make wakeup`, `make trimpath` and `make bank` run the other testbenches at one corner (`CORNER=ss` or `CORNER=ff` selects another), after `make annotate` has drawn and extracted the core. `make core` signs off the drawn core, `make residue` runs the sensitivity testbench on the schematic, `make trimsets` runs the trim search on 96 samples at tt, `make sigma` the zero-code residue of the same samples alone, `make stress` two samples scaled at ff to a residue of 3.5 sigma, `make converged` the isolation procedure at converged settings beside the testbench's, and `make crossings` the short testbenches at the crossings of sweeps/crossings.toml. `make ctrl` regenerates circuits/fm_ctrl.spice from the RTL, and `make gmid` regenerates the gm/ID tables in doc/gmid.
 
 ## Sign-off
 
@@ -147,16 +164,17 @@ The tools are ngspice 45 with libngspice (the isolation testbenches hold one ses
 | Testbench | What it does | Runs | Time of one run in run T |
 |---|---|---|---|
 | convert | RF at -30 dBm available and LO at 0 dBm for 200 ns, single-bin DFT over the last 10 MHz period; also supply power and the headroom of tail, pair and quad | 3 corners, codes 0, 15 and 31 | 66 to 139 s |
-| isolation | RF off, trim search at 1.8 V and 27 C, then the held code at the corner and at the four supply and temperature extremes, 32 ns runs with an 8 ps step in one ngspice session, each phasor fitted over the last 24 LO periods | 11 samples at each corner, and the mismatch-free circuit at tt | 52 to 89 s |
+| isolation | RF off, trim search at 1.8 V and 27 C, then the held code at the corner and at the four supply and temperature extremes, 32 ns runs with an 8 ps step in one ngspice session, each phasor fitted over the last 24 LO periods; every trimmed and held value with the testbench's error bound at the corner added | 11 samples at each corner, and the mismatch-free circuit at tt | 52 to 89 s |
 | trimstats | the trim search of the same 11 samples at tt, one process a core, for the median gain; with TRIM_SAMPLES it also gives the residue's axes and the gain over random sets | once at tt | 115 s on 8 cores |
 | powerdown | PD high for 300 ns from starts at VSS and at VDD, with the LO applied and absent, IBIAS fed through a pfet mirror | 3 corners, and the planted fault | 112 to 122 s |
 | wakeup | PD released at 100 ns, 10 MHz IF envelope over 1.4 us with a 20 ps step | 3 corners | 292 to 335 s |
 | trimpath | injected phasor of the trim pairs against code, mismatch-free, at 1.8 V and 27 C | by hand (`make trimpath`) | about 1.5 minutes |
 | stress | two samples scaled at ff to a residue of 3.5 sigma, trimmed and held | by hand (`make stress`) | about 2 minutes |
+| converged | the isolation procedure at the reference's settings, each run repeated at the testbench's; the tighter and longer checks and three cheaper arrangements on three samples at tt | by hand (`make converged`), every sample at tt, the three largest residues at ss and ff | about 50 CPU minutes a sample, 25 a check run (run AA) |
 | bank | the four T networks alone in an AC analysis at 2.41 GHz, every signed code, 200 mismatch draws on two processes | by hand (`make bank`) | about 1 minute |
 | residue | the zero-code residue for one sigma of each mismatch source, on the schematic | by hand (`make residue`) | 23 minutes, 45 CPU minutes (run before the 8 ps step) |
 
-Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run X took 15.6 minutes on 8 cores and 86 CPU minutes, run T 13.8 minutes and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
+Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run AB took 18.0 minutes on 8 cores and 102 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), the 12 supply and temperature points of the cg row included, so a 2-core machine would need about 51 minutes. Run X took 15.6 minutes on 8 cores and 86 CPU minutes, run T 13.8 minutes and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
 
 ## Design documents
 

@@ -162,4 +162,6 @@ Analysis: full scale at ff is 0.83 of tt's because the injection goes as C^2 r^2
 
 ## Trim rows judged at the numerical floor
 
-The trim_gain and trim_median rows were met in every CI run, but on a draw of samples other than signoff's, the isolation testbench's tolerances (reltol 1e-4 with the default chgtol) left 1e-5 to 6e-5 of the LO of numerical error on each residue, as large as the trimmed values. The search on the largest sample picked code -7 and read -91.0 dB where a tighter run read about -84 dB for the same code, and the share of samples gaining 12 dB read 0.64, 0.27 or 0.45 by the settings alone. The rows were met by numerical chance as much as by the circuit. A converged reference (`make converged`, doc/trim.md, Converged reference) now runs the whole procedure at reltol 1e-6, vntol 1e-9 and chgtol 1e-18, and the testbench's error against it is added to every trimmed and held value that CI judges. {note_result}
+The trim_gain and trim_median rows were met in every CI run, but on a draw of samples other than signoff's, the isolation testbench's tolerances (reltol 1e-4 with the default chgtol) left 1e-5 to 6e-5 of the LO of numerical error on each residue, as large as the trimmed values. The search on the largest sample picked code -7 and read -91.0 dB where a tighter run read about -84 dB for the same code, and the share of samples gaining 12 dB read 0.64, 0.27 or 0.45 by the settings alone. The rows were met by numerical chance as much as by the circuit. A converged reference (`make converged`, doc/trim.md, Converged reference) now runs the whole procedure at reltol 1e-6, vntol 1e-9 and chgtol 1e-18, and the testbench's error against it is added to every trimmed and held value that CI judges. At the reference's settings every sample at tt gains 12 dB or more (median gain 19.5 dB), and the worst held value over tt, ss and ff is -90.6 dB (run AA). With the testbench's error added, CI can no longer show the trim gain or the mismatch-free floor, and those rows stand open in CI with the reference's figures. The testbench's tolerances were kept, because the cheaper arrangements tried stayed at 9e-6 to 7e-5 of error, and the reference's settings cost 37 times as much.
+
+Two details of the deck were found on the way. With reltol 1e-7, or with the tolerances set by an option line after a reset, or with the macro's VSS on a 0 V source, a run can stop 40 fs in with 'timestep too small' at the decoder's power-down nodes, and an abstol of 1e-15 A does the same at reltol 1e-7. Two samples of run AA stopped this way at the reference's own settings. The deck now carries one set of tolerances, read with the deck, and stays on the simulator's ground unless the ground is moved.

@@ -94,6 +94,8 @@ The kit draws only a threshold offset for nfet_01v8, scaled by the total width, 
 
 ## Numerical floor
 
+This section records how the numerical error of the isolation transient was found. Its size against a converged run, and the figures that the rows rest on, are in Converged reference below.
+
 The transient that measures the residue does not converge with the time step at the level of a mismatch sample. One sample of the first cut read -80.0, -77.3, -78.8, -80.3 and -79.7 dB at maximum steps of 4, 2, 1, 0.5 and 0.25 ps, and neither a tighter reltol (1e-6, also with vntol 1e-9 and chgtol 1e-18), nor a step that divides the LO half period exactly, nor replacing the bank switches by resistors removed the scatter.
 
 The isolation testbenches now run 32 ns with Gear integration and an 8 ps step. Four samples of run E's decks, run through the session at 4, 6 and 8 ps to 40 ns (run G in the README), showed why. At 4 and 6 ps the phasor of one run moves by up to 1e-5 of the LO from one 24-period window to the next. At 8 ps it holds to 1e-7 from 24 to 40 ns on every run of the mismatch-free core and on four of nine sample runs, and moves by up to 1e-5 on the other five, and each run takes a third of the time. Between the step settings the same sample still differs by about 2e-5. Over the 96 samples of run D (4 ps) and run H (the same seeds at 8 ps) the per-sample difference is 2.67e-5 rms and nearly round (1.96e-5 along the residue's axis and 1.81e-5 across it). The minor axis at 8 ps is 1.13e-5, so the numerical error at 8 ps is at most that, and the error at 4 ps is then at least 1.5e-5 on each axis, as large as the whole minor axis that run D measured. The minor axis of run D is therefore mostly numerical, and the one of run H is an upper bound.
@@ -108,8 +110,85 @@ Run U measured the error of the testbenches directly. The zero-code residues of 
 
 The error is larger at ff. At 1.8 V and 27 C the full-scale injection of the mismatch-free core at ff reads 2.05e-4 at -157 degrees at the testbenches' tolerances and moves by up to 2e-5 from one 4 ns window to the next, against 2.22e-4 at -170 degrees, steady within 3e-6, at the tight ones, and the scaled stress sample's zero-code residue is 4e-5 off (run V). Every point at -40 C or at 1.98 V holds its phasor from window to window at the testbenches' tolerances. The turn of the injection with code at ff in the table above is therefore not resolved by run R.
 
+## Converged reference
+
+The isolation testbench runs at reltol 1e-4 with the default chgtol, where a mismatch sample's residue carries 1e-5 to 6e-5 of the LO of numerical error. That is as large as the trimmed figures that the iso, trim_gain and trim_median rows judge, so the testbench alone cannot tell whether the trim works. `make converged` (benches/converged.py) runs the testbench's whole procedure, the search at the trim point and the code held at the corner and at the four extremes, at settings that converge: reltol 1e-6, vntol 1e-9, abstol 1e-12 and chgtol 1e-18, Gear integration, an 8 ps maximum step and a 32 ns stop, with the phasor fitted over the last 24 LO periods as in the testbench. It takes the 11 samples that signoff draws at tt and the mismatch-free circuit, and at ss and ff the three samples whose zero-code residue is largest. On every sample it repeats each run of the procedure with the testbench's settings, which measures the testbench's error against the reference on the same samples and codes.
+
+### Settings
+
+Single runs of the zero code at the trim point on signoff's samples 11 and 5 at tt, the largest and the smallest residue (run Y in the README), differ from the reference settings as follows. CPU seconds are for one 32 ns run.
+
+| Settings | Sample 11 | Sample 5 | CPU s |
+|---|---|---|---|
+| testbench: reltol 1e-4, default vntol and chgtol, Gear, 8 ps | 6.9e-6 | 1.9e-5 | 7 |
+| reltol 1e-6 | 1.4e-5 | | 22 |
+| reltol 1e-6, vntol 1e-9 | 9.8e-6 | | 26 |
+| reltol 1e-6, vntol 1e-9, trapezoidal, 2 ps | 1.6e-5 | | 32 |
+| reltol 1e-4, fixed 1 ps step | 5.3e-5 | | 55 |
+| reltol 1e-6, vntol 1e-9, fixed 1 ps step | 4.8e-5 | 1.2e-5 | 55 |
+| reltol 1e-6, vntol 1e-9, fixed 0.5 ps step | 1.1e-5 | | 103 |
+| VSS at -1.23 V, reltol 1e-5, vntol 1e-8, chgtol 1e-18 | 1.2e-5 | 1.7e-5 | 66 |
+| reltol 1e-6, vntol 1e-9, abstol 1e-15, chgtol 1e-18 | 1.4e-6 | 5.0e-6 | 267 |
+| reference: reltol 1e-6, vntol 1e-9, chgtol 1e-18 | 0 | 0 | 258 |
+| reltol 1e-7, vntol 1e-10, chgtol 1e-19 | 2.8e-6 | 2.0e-6 | 1490 |
+
+A fixed step is no cure. At 1 ps the phasor moves by 5e-5 whatever the reltol, because 415 steps fit one LO period almost exactly, so every period samples the same instants. The error of the testbench is not Newton's alone either: reltol 1e-6 at the 8 ps step still leaves 1e-5. Only the step control by the charge tolerance (chgtol 1e-18 with reltol 1e-6) settles it, at about 0.27 ps a step, which costs 37 times the testbench's run. Tolerances ten times tighter again (reltol 1e-7, vntol 1e-10, chgtol 1e-19) read the two samples within 2.8e-6 and 2.0e-6 of the reference, at 5 times its cost.
+
+Three details of the deck decide whether such runs finish. An abstol of 1e-15 A stops a run at reltol 1e-7 40 fs in with 'timestep too small' at the decoder's power-down nodes (PD, PDB), as it did at reltol 1e-6 on 4 of 11 samples of another draw, so abstol stays at 1e-12 in the reference and in its check. A run at reltol 1e-7 stops the same way when the tolerances are set by an option line after the reset, or when the macro's VSS sits on a 0 V source, so the deck is read with the tolerances of its main runs (the header's reltol is taken out) and stays on the simulator's ground unless the ground is moved. At the reference's own settings, two samples of run AA whose decks had both (samples 1 and 5 at tt) stopped the same way in a later run, and they were rerun with the tolerances in the deck and VSS on the simulator's ground, which carried every other run through.
+
+### Convergence
+
+The reference's own error was measured in two ways. Run Z ran samples 11, 9 and 5 at tt (the largest, a median and the smallest residue) for 128 ns at the reference's settings and at the testbench's, and fitted the phasor over every 24-period window ending between 32 and 128 ns. At the reference's settings the windows scatter by 3.2e-6 to 3.8e-6 of the LO rms (6.4e-6 at most) about a fit over the last 240 periods, and the window ending at 32 ns lies 1.9e-6, 4.5e-6 and 2.6e-6 from it. A fit over the last 96 periods of a 64 ns run lies within 1.6e-6 of it on all three samples. At the testbench's settings the windows scatter by 1.5e-5 rms on samples 11 and 5, and even the 240-period fit stays 4.5e-6 to 1.6e-5 from the reference's, so the testbench's error is a bias of each run and not a scatter that a longer fit would average out.
+
+Run AA then checked the reference on three samples at tt, chosen by their zero-code residue at the testbench's settings (11, 4 and 5, the largest, a median and the smallest), against tolerances ten times tighter (reltol 1e-7, vntol 1e-10, chgtol 1e-19) at the zero code, the trimmed code and the worst held value, and against a stop four times longer (128 ns) at the zero code.
+
+| Sample at tt | Run | Reference (of the LO) | Ten times tighter | Four times longer |
+|---|---|---|---|---|
+| 11, largest residue | code 0 | 1.04e-4 | 3.3e-7 | 8.9e-7 |
+| 11 | code -6, trimmed | 7.0e-6 | 6.6e-6 | not run |
+| 4, median residue | code 0 | 7.05e-5 | 1.7e-6 | 2.8e-6 |
+| 5, smallest residue | code 0 | 2.07e-5 | 2.0e-6 | 6.6e-6 |
+| 5 | code +1, trimmed | 1.9e-6 | 2.6e-6 | not run |
+| 5 | code +1 at 1.62 V and 85 C, worst held | 6.6e-6 | 3.2e-6 | not run |
+
+Four of the six runs with tighter tolerances and two of the three with the longer stop agree within the aim of 3e-6, and the others differ by 3.2e-6 to 6.6e-6, about the scatter of a 24-period window at these settings (run Z), so the reference is good to about 7e-6 of the LO and not to the aim. The longer stop was run at code zero only, and the tighter check of sample 4's trimmed and worst held values and of sample 11's worst held value was stopped unfinished, for their CPU time of 25 minutes a run. A reference with a 96-period fit at a 64 ns stop would meet the aim on run Z's samples at twice the cost, and has not been run. With 6.6e-6 added to every trimmed value of run AA at tt, 5 of the 11 samples would still gain 12 dB and the median gain would be 13.3 dB, and every held value would stay below -88.8 dB, so the iso and trim_median verdicts of the reference hold within its own error, while its trim_gain verdict does not (pending item reference-convergence).
+
+### The testbench against the reference
+
+Three cheaper arrangements were run beside the reference on the nine checked runs, the zero code, the trimmed code and the worst held value of samples 11, 4 and 5 at tt (run AA). The errors are against the reference in units of the LO.
+
+| Arrangement | Largest error | Rms error | CPU s a run |
+|---|---|---|---|
+| the testbench: reltol 1e-4, Gear, 8 ps | 3.0e-5 | 1.5e-5 | 8 |
+| 1. VSS at -1.23 V, the testbench's tolerances | 8.9e-6 | 5.6e-6 | 6 |
+| 2. VSS at -1.23 V, reltol 1e-5 | 7.0e-5 | 3.8e-5 | 12 |
+| 3. VSS at -1.23 V, reltol 1e-5, vntol 1e-8, chgtol 1e-18 | 2.1e-5 | 1.3e-5 | 71 |
+
+None comes within the aim of 3e-6. Moving the macro's ground to the IF common mode, so that reltol no longer scales with the 1.2 V of the IF nodes, cuts the error by three at no cost, but leaves three times the aim. Its level was set once, from the IF common mode at the trim point, and not from each point's own. Tightening reltol alone makes it worse, and reltol, vntol and chgtol together cost nine times the testbench's run without reaching it. What settles the rest is the step control by the charge tolerance together with a tight reltol (run Y): without chgtol 1e-18 even reltol 1e-6 leaves 1e-5, and with it the step falls to about 0.27 ps, which is the reference's cost. A shorter stop saves little, because at the reference's settings the window ending at 24 ns is still 5.1e-6 from the one ending at 32 ns on sample 11 (run Z), and the procedure needs its ten runs a sample. At 37 times the testbench's cost, the reference's settings would take CI's isolation and trimstats testbenches from about 50 to about 1800 CPU minutes.
+
+### Error bound
+
+CI keeps the testbench. Every trimmed and held value that the isolation testbench prints is the magnitude of the measured feedthrough plus the testbench's largest error against the reference at that corner over the zero-code, trimmed and held runs of run AA (isolation.py, ERROR_BOUND; the full-scale codes, which only steer the search, are left out): 4.9e-5 of the LO at tt, 2.3e-5 at ss and 3.8e-5 at ff, rounded up from 4.87e-5, 2.25e-5 and 3.76e-5. The trim gain is taken against the trimmed value with the bound added, and the trimstats testbench takes the median gain the same way. A corner that the reference did not run, such as the crossings, takes the largest of the three. The mismatch-free circuit has its own bound, 1.1e-5 (1.06e-5 measured, at its neighbouring codes; 4.1e-6 at code zero), because its symmetry cancels most of the error.
+
+### Figures
+
+Run AA, at the reference's settings, over the samples named above:
+
+| Figure | tt, 11 samples | ss, 3 largest residues | ff, 3 largest residues |
+|---|---|---|---|
+| Zero-code isolation, median | -84.4 dB | -82.7 dB | -80.6 dB |
+| Trimmed at 1.8 V and 27 C, median | -103.9 dB | -101.6 dB | -103.2 dB |
+| Worst held value, iso | -92.4 dB (sample 10, 1.62 V, -40 C) | -92.7 dB (sample 11, 1.62 V, -40 C) | -90.6 dB (sample 10, 1.62 V, 85 C) |
+| Samples gaining 12 dB or more, trim_gain | 11 of 11 | 3 of 3 | 3 of 3 |
+| Median gain, trim_median | 19.5 dB | | |
+| Mismatch-free circuit, worst held value, iso_floor | -104.8 dB (1.98 V, -40 C) | | |
+| Testbench's largest error, zero-code, trimmed and held runs | 4.87e-5 | 2.25e-5 | 3.76e-5 |
+| Testbench's largest error, full-scale codes | 8.5e-5 | 8.3e-5 | 9.1e-5 |
+
+Every row that the isolation figures decide is met at the reference's settings, with more than 15 dB of margin on the iso row. The gains run from 13.5 to 32.9 dB at tt. The 11 zero-code residues at tt have an rms of 6.1e-5 of the LO (-84.3 dB) along their principal axis, which lies at -172.5 degrees, and 0.046 of that across it. The full-scale injection of the mismatch-free circuit lies at -172.3 degrees (code +15) and -173.2 degrees (code -15), so the residue's axis is within 0.7 degree of the trim axis, and the single-axis trim reaches nearly all of it. Run U's 32 samples at the earlier tight settings gave 0.053 and about 1 degree.
+
 ## Procedure
 
 The production procedure is fatmixer/trim.py, and the isolation testbench runs the same code. It works in signed magnitude from -15 to +15 and maps to TRIM4..TRIM0 only at the pins (positive codes set TRIM4). With RF off it measures the complex feedthrough at codes 0, +15 and -15. Each measurement is a single-bin DFT of IFP - IFN and of LOP - LON at f_LO over the last 24 whole LO periods of the record, and the feedthrough is their ratio. The procedure then interpolates linearly on each side to the real code that minimises the magnitude of the interpolated feedthrough, keeps the side with the smaller prediction, rounds it, measures that code and its two neighbours, and keeps the best. It takes at most six measurements. The code is found at 1.8 V and 27 C and then held.
 
-In the isolation testbench each measurement is a 32 ns transient with an 8 ps step in one ngspice session a sample, with alterparam and reset between codes and supplies, which keep the sample's mismatch draw. The session sends the kit's compatibility lines before it reads the deck, so that its samples are those of the plain decks.
+In the isolation testbench each measurement is a 32 ns transient with an 8 ps step in one ngspice session a sample, with alterparam and reset between codes and supplies, which keep the sample's mismatch draw. The deck is read with the tolerances of its runs (benches/isolation.py, TESTBENCH and REFERENCE), and a test holds the testbench's to those whose error run AA measured. The session sends the kit's compatibility lines before it reads the deck, so that its samples are those of the plain decks.
