@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG = signoff/fatmixer.toml
 
-.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets stress crossings converged
+.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets stress crossings converged model held logic flow
 
 all: ctrl
 
@@ -15,7 +15,7 @@ circuits/fm_ctrl.spice: rtl/fm_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_to_sp
 gmid:
 	$(PYTHON) scripts/gmid.py
 
-convert isolation powerdown wakeup trimpath bank: ctrl annotate
+convert isolation powerdown wakeup trimpath bank model: ctrl annotate
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the sensitivity run perturbs devices by their schematic names, so it runs on the schematic core
@@ -45,6 +45,19 @@ converged: ctrl annotate
 	TRIM_WORKERS=6 signoff sim $(CONFIG) converged --corner tt --out build/converged/tt & typical=$$!; \
 	TRIM_WORKERS=2 signoff sim $(CONFIG) converged --corner ss,ff --out build/converged/edges; edges=$$?; \
 	wait $$typical && exit $$edges
+
+logic: ctrl
+	signoff sim $(CONFIG) logic --corner tt
+
+flow: ctrl
+	signoff sim $(CONFIG) flow --corner tt
+
+# the held trim: the model's terms at the trim point and the four extremes at every corner, and
+# three samples at tt with the prediction beside the isolation testbench at the converged settings
+held: ctrl annotate
+	signoff sim $(CONFIG) held --corner tt,ss,ff --samples 0 --out build/held/terms & terms=$$!; \
+	signoff sim $(CONFIG) held --corner tt --samples 3 --out build/held/samples; samples=$$?; \
+	wait $$terms && exit $$samples
 
 crossings: ctrl annotate
 	signoff sim sweeps/crossings.toml convert --corner $(CROSSINGS) --at code=0 --out build/crossings/convert
