@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG = signoff/fatmixer.toml
 
-.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets stress crossings converged model held logic flow
+.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets stress crossings converged model held logic flow twotone plots
 
 all: ctrl
 
@@ -45,6 +45,20 @@ converged: ctrl annotate
 	TRIM_WORKERS=6 signoff sim $(CONFIG) converged --corner tt --out build/converged/tt & typical=$$!; \
 	TRIM_WORKERS=2 signoff sim $(CONFIG) converged --corner ss,ff --out build/converged/edges; edges=$$?; \
 	wait $$typical && exit $$edges
+
+# two-tone intermodulation of the whole circuit at two tone levels, one corner after another
+twotone: ctrl annotate
+	TWOTONE_WORKERS=2 signoff sim -j 1 $(CONFIG) twotone --corner tt,ss,ff --out build/twotone
+
+# the datasheet's plots, from a sign-off folder and the trimpath and held runs at tt; the runs' names
+# go into each plot's footnote, so they have no defaults
+PLOTS_SIGNOFF ?= build/signoff/fatmixer
+TRIMPATH_DIR ?= build/trimpath_tt
+HELD_DIR ?= build/held/terms
+
+plots:
+	$(PYTHON) scripts/plots.py --signoff $(PLOTS_SIGNOFF) --run $(PLOTS_RUN) \
+		--trimpath $(TRIMPATH_DIR) --trimpath-run $(TRIMPATH_RUN) --held $(HELD_DIR) --held-run $(HELD_RUN)
 
 logic: ctrl
 	signoff sim $(CONFIG) logic --corner tt

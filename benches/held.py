@@ -35,13 +35,13 @@ def largest_residue(terms, full_scale_code=trim.FULL_SCALE, limit=LIMIT, floor=F
     """Largest residue along the injection axis, in sigma at tt, whose held values stay within limit.
 
     Up to full scale a residue is trimmed to nothing at the trim point and returns as R (r - i) at a
-    point; beyond it the full-scale injection is left, so R r - F i returns. The floor adds in the
-    worst phase.
+    point; beyond it the full-scale injection is left, so R r - F i returns, R - F at the trim point
+    itself. The floor adds in the worst phase.
     """
     trim_point = terms[isolation.TRIM_POINT]
     full_scale = abs(trim_point.cross_path[full_scale_code] - trim_point.cross_path[0])
     drifts = {}
-    for point in POINTS[1:]:
+    for point in POINTS:
         for code in (full_scale_code, -full_scale_code):
             drifts[(point, code)] = model.drift(trim_point, terms[point], code)
     residue = 0.0

@@ -447,6 +447,8 @@ def figures(folder, header, netlist, temperature):
               "current_span": CURRENT_SPAN, "current_step": CURRENT_STEP}
     pair1, pair2 = pair_devices(netlist)
     values.update(pair1=pair1, pair2=pair2)
+    for record in ("steer.txt", "pair.txt", "load.txt"):
+        (folder / record).unlink(missing_ok=True)
 
     # quad drive
     lo = run_block(folder, "lo", header, netlist, values)
