@@ -6,7 +6,7 @@ shown by a case worked by hand from the plan and the kit's model files, not by s
 corrected for each, and the last column names the testbench or run that now covers it. Findings R1 to
 R12 come from the first review. Finding S1 comes from a second reading of the plan and the
 specification. Findings F1 to F7 come from a review of the first transistor-level cut, and each of them
-was measured on that circuit. Findings F8 and F10 come from a review of the signed-off drawn core, and
+was measured on that circuit. Findings F8 to F11 come from a review of the signed-off drawn core, and
 were measured on its extraction.
 
 .. list-table::
@@ -186,9 +186,33 @@ were measured on its extraction.
        corner to every trimmed and held value, the trimmed value of the trim gain included. A test holds
        the testbench's tolerances to the validated ones.
      - run AA (``make converged``), run AB (CI with the bound), tests/test_isolation.py
+   * - F9
+     - With the code held, the residue of one sample at tt rose by 28 % at 1.62 V and -40 C while the
+       injection stayed, so about 0.28 of the residue returned there (near -86 dB for that sample),
+       and this ratio, not the LSB, bounds the largest residue that the iso row can hold.
+     - minor
+     - The model's switched, gate-drain and cross-path terms are taken at the trim point and the four
+       extremes, and predict a sample's held values from its figures at the trim point. The datasheet
+       states the largest residue that holds -75 dB at each corner (4.05, 3.49 and 3.42 sigma at tt,
+       ss and ff).
+     - ``make held`` (run AD): the terms at tt, ss and ff, and three samples at tt beside the isolation
+       testbench at the converged settings
    * - F10
      - The cg row was judged at each corner's own supply and temperature only. At ff with 1.62 V and
        85 C the extracted core gives 6.68 dB, 0.68 dB over the limit, a point that no run covered.
      - serious
      - The cg row is taken at 1.62 and 1.98 V and at -40 and 85 C at every corner, 12 points.
      - convert testbench in CI, run AB
+   * - F11
+     - A two-tone run of the whole circuit read the 30 MHz product about 63 dB under the fundamental,
+       flat from -40 to -25 dBm a tone, which is not intermodulation, and gave a false IIP3 of -9.9 dBm
+       at tt and -12.2 dBm at ff from -30 dBm tones.
+     - serious
+     - The floor is the integration error at the LO's edges, which turns with the phase between RF and
+       LO once per 10 MHz beat and puts lines on every harmonic of 10 MHz. It stays with reltol
+       tightened and goes with chgtol 1e-18, so the two-tone testbench runs at reltol 1e-5, vntol 1e-8
+       and chgtol 1e-18, where the 30 MHz bin reads the product within 0.2 dB of the converged
+       settings. An IIP3 counts only where the product rises with a slope of 3 plus or minus 0.3
+       between -30 and -20 dBm, which holds at tt, ss and ff (-3.0, -4.7 and -1.7 dBm).
+     - ``make twotone`` (run AG) beside the model's IIP3 (run AC), tests/test_twotone.py (a flat floor
+       is rejected)

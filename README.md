@@ -34,7 +34,7 @@ fatmixer is a 2.4 GHz double-balanced active down-conversion mixer for the recei
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the extracted core (E), the schematic (S) or the model (M). The whole-circuit testbenches simulate the drawn core extracted (capacitance only, with the drawn contact heads) and the bias, buffer and decoder from their schematics, so a figure marked E is the whole circuit with the core extracted. The model is not built yet.
+Every figure below names the run that made it and whether it comes from the extracted core (E), the schematic (S) or the model (M). The whole-circuit testbenches simulate the drawn core extracted (capacitance only, with the drawn contact heads) and the bias, buffer and decoder from their schematics, so a figure marked E is the whole circuit with the core extracted. The model (fatmixer/model.py, doc/model.md) takes its parameters from block runs of the same circuit at each corner.
 
 | Run | What was run | Commit |
 |---|---|---|
@@ -64,6 +64,11 @@ Every figure below names the run that made it and whether it comes from the extr
 | Z | the same three samples run for 128 ns at the testbench's and at the reference's settings, the phasor fitted over every 24-period window and over the last 96 and 240 periods | 96561b2 |
 | AA | `make converged`: the whole isolation procedure at the reference's settings on the 11 samples and the mismatch-free circuit at tt and the three largest residues at ss and ff, each run repeated at the testbench's settings, with the tighter check and three cheaper arrangements on three samples at tt; samples 1 and 5 at tt stopped with 'timestep too small' while their decks still set the tolerances by an option line after each reset and held VSS on a 0 V source, and were rerun with the tolerances in the deck; samples 1, 7, 8, 9 and 10 and the mismatch-free circuit at tt and sample 3 at ff ran the same search and held points with each run in a process of its own; the figures are taken from each sample's log with converged.py's parse and testbench_error; 1250 CPU minutes in the finished runs, about three hours on 8 cores | db8f5b8 to 9b95bc8, the same circuits |
 | AB | `bash .ci/run` on a fresh clone, with an empty HOME and environment, no standard input and a read-only copy of shared/ beside it, with the error bounds of run AA in the isolation testbench and the conversion gain at 12 supply and temperature points | 9b95bc8 |
+| AC | `make model` at tt, ss and ff: the model's block runs, its figures and the transistors' conversion gain | the working tree that became 8bab86f |
+| AD | `make held`: the model's feedthrough terms at the trim point and the four extremes at tt, ss and ff, and three samples at tt trimmed at the testbench's settings and measured at the converged settings at code zero and the held code at the five points | the working tree that became 8bab86f |
+| AE | `make trimpath` at tt | the working tree that became 8bab86f, the same circuits as 9b95bc8 |
+| AF | `make logic` and `make flow` | 8bab86f |
+| AG | `make twotone`: the two-tone transient of the whole circuit at tt, ss and ff at -30 and -20 dBm a tone, with reltol 1e-5, vntol 1e-8 and chgtol 1e-18 | 7689f10 |
 
 In run AB, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 8 of 18 rows met. The open rows are the model and logic rows, which are not built yet, and trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the converged reference meets (run AA).
 
@@ -74,16 +79,17 @@ In run AB, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF O
 | Samples gaining 12 dB by trim (trim_gain) | at least 0.5 | 0 with the bound added to the trimmed values; 1.0 at the reference's settings (run AA) | tt | E | AB | pending |
 | Median isolation at code zero less median after trim (trim_median) | at least 12 dB | -0.5 dB with the bound; 19.5 dB at the reference's settings (run AA) | tt | E | AB | pending |
 | Isolation of the mismatch-free circuit (iso_floor) | at most -100 dB | -94.6 dB with the bound; -104.8 dB at the reference's settings (run AA) | tt, held at 1.98 V and -40 C | E | AB | pending |
-| Two-tone IIP3 (iip3) | at least -10 dBm | not built | | M | | pending |
+| Two-tone IIP3 (iip3) | at least -10 dBm | -3.6 dBm, worst of tt, ss and ff; the two-tone transient of the transistors gives -4.7 dBm at ss (run AG, E) | ss | M | AC | met |
 | Supply power (power) | at most 5 mW | 2.69 mW | tt | E | AB | met |
 | Power-down current with the LO applied (pd_current) | at most 2 uA | 0.012 uA | ff, 85 C, 1.98 V | E | AB | met |
 | Floating nodes in power-down (pd_float) | 0 | 0 | tt, ss, ff | E | AB | met |
 | Wake-up to within 1 dB (wakeup) | at most 1 us | 0.38 us | ss | E | AB | met |
-| DSB noise figure (nf, stretch) | at most 16 dB | not built | | M | | pending |
+| DSB noise figure (nf, stretch) | at most 16 dB | 19.4 dB, an estimate from .noise (17.9 dB at tt, 15.9 dB at ss) | ff | M | AC | missed, stretch |
 | Conversion at tt with both pairs at full scale (function_tt) | at least 6 dB | 9.21 dB | tt, code 31 | E | AB | met |
 | Conversion at every corner with both pairs at full scale (function) | at least 6 dB | 6.98 dB | ff, code 31 | E | AB | met |
-| Model against transistors (model_agreement) | at most 0.5 dB | not built | | M | | pending |
-| Logic testbench, reset test and flow | 0 failures, 0 unknown, slack at least 0, 0 violations | not built | | | | pending |
+| Model against transistors (model_agreement) | at most 0.5 dB | 0.25 dB (model 8.97 dB, transistors 9.22 dB) | tt | M, E | AC | met |
+| Decoder testbench (logic_bench), reset test (logic_reset) | 0 failures, 0 unknown outputs | 0 failures of 64 combinations, 0 unknown outputs | | RTL | AF | met |
+| Decoder flow: setup and hold slack, violations (flow_setup, flow_hold, flow_route) | at least 0 ns, at least 0 ns, 0 | 3.86 ns, 0.29 ns, 0 | slow and fast | routed | AF | met |
 | Drawn core: DRC, LVS, LO-to-IF coupling asymmetry | 0 errors, match, at most 0.05 fF | 0, match, 0.037 fF | ss | E | AB | met |
 
 Conversion gain at every corner over the supply and temperature range (cg, run AB, the core extracted):
@@ -149,15 +155,15 @@ make convert
 make test
 ```
 
-`make convert` runs `signoff sim signoff/fatmixer.toml convert --corner tt`, and `make test` runs `python3 -m pytest -q -p no:cacheprovider tests`. `make isolation`, `make powerdown`, `make wakeup`, `make trimpath` and `make bank` run the other testbenches at one corner (`CORNER=ss` or `CORNER=ff` selects another), after `make annotate` has drawn and extracted the core. `make core` signs off the drawn core, `make residue` runs the sensitivity testbench on the schematic, `make trimsets` runs the trim search on 96 samples at tt, `make sigma` the zero-code residue of the same samples alone, `make stress` two samples scaled at ff to a residue of 3.5 sigma, `make converged` the isolation procedure at converged settings beside the testbench's, and `make crossings` the short testbenches at the crossings of sweeps/crossings.toml. `make ctrl` regenerates circuits/fm_ctrl.spice from the RTL, and `make gmid` regenerates the gm/ID tables in doc/gmid.
+`make convert` runs `signoff sim signoff/fatmixer.toml convert --corner tt`, and `make test` runs `python3 -m pytest -q -p no:cacheprovider tests`. `make isolation`, `make powerdown`, `make wakeup`, `make trimpath` and `make bank` run the other testbenches at one corner (`CORNER=ss` or `CORNER=ff` selects another), after `make annotate` has drawn and extracted the core. `make core` signs off the drawn core, `make residue` runs the sensitivity testbench on the schematic, `make trimsets` runs the trim search on 96 samples at tt, `make sigma` the zero-code residue of the same samples alone, `make stress` two samples scaled at ff to a residue of 3.5 sigma, `make converged` the isolation procedure at converged settings beside the testbench's, and `make crossings` the short testbenches at the crossings of sweeps/crossings.toml. `make model` runs the model testbench at one corner, `make held` the held-trim comparison, `make twotone` the two-tone check at the three corners, `make logic` and `make flow` the decoder's testbench and its flow, and `make plots` the datasheet's plots from a sign-off folder and the trimpath and held runs. `make ctrl` regenerates circuits/fm_ctrl.spice from the RTL, and `make gmid` regenerates the gm/ID tables in doc/gmid.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every figure against the specification's limits. `signoff run signoff/fatmixer.toml` runs every testbench at the typical, slow and fast corners, with an 11-sample fixed-seed mismatch run where matching matters, and `signoff run signoff/core.toml` checks the drawn core. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of rows and parts not yet met or built, which CI prints. CI (`.ci/run`) rebuilds the decoder netlist and checks it against the committed one, runs the tests, draws and extracts the core and checks its contact heads, runs `signoff run` on every configuration in signoff/ and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
-Two faults are planted by patches to a copy of the project (tests/faults), each of which must turn a passing row into a failing one: the VRF power-down clamp left out of the bias (caught by pd_float) and the VSS screen between the LO and load capacitors left out of the drawing (caught by the coupling asymmetry row).
+Three faults are planted by patches to a copy of the project (tests/faults), each of which must turn a passing row into a failing one: the VRF power-down clamp left out of the bias (caught by pd_float), the VSS screen between the LO and load capacitors left out of the drawing (caught by the coupling asymmetry row), and the decoder's cross and straight bank gates swapped (caught by logic_bench). No circuit fault that moves a model figure enough to fail a model row was found within CI's budget (pending item fault-circuit-model).
 
-The tools are ngspice 45 with libngspice (the isolation testbenches hold one session open through it, in the kit's compatibility mode), Yosys with read_slang, Magic, netgen and KLayout, Python 3.11 with numpy, pytest, gdstk and matplotlib, and the SKY130 PDK under $PDK_ROOT.
+The tools are ngspice 45 with libngspice (the isolation testbenches hold one session open through it, in the kit's compatibility mode), Yosys with read_slang, Magic, netgen and KLayout, Icarus Verilog, OpenROAD with its stock flow (ORFS) in $FLOW_HOME, Python 3.11 with numpy, pytest, gdstk and matplotlib, and the SKY130 PDK under $PDK_ROOT.
 
 ## Testbenches
 
@@ -173,11 +179,18 @@ The tools are ngspice 45 with libngspice (the isolation testbenches hold one ses
 | converged | the isolation procedure at the reference's settings, each run repeated at the testbench's; the tighter and longer checks and three cheaper arrangements on three samples at tt | by hand (`make converged`), every sample at tt, the three largest residues at ss and ff | about 50 CPU minutes a sample, 25 a check run (run AA) |
 | bank | the four T networks alone in an AC analysis at 2.41 GHz, every signed code, 200 mismatch draws on two processes | by hand (`make bank`) | about 1 minute |
 | residue | the zero-code residue for one sigma of each mismatch source, on the schematic | by hand (`make residue`) | 23 minutes, 45 CPU minutes (run before the 8 ps step) |
+| model | the model's block runs (AC, DC, .noise and one transient of the quad), its figures, then the transistors' own conversion transient | 3 corners | about 3.5 CPU minutes a corner (run AC) |
+| logic | the decoder's self-checking testbench over the 64 combinations of PD and TRIM, on the RTL and on the synthesised netlist, and the reset test, in Icarus | once | 1 s |
+| flow | the kit's stock OpenROAD flow (sky130hd) on the synthesised decoder, timed at its slow and fast corners with a 5 % derate | once | 44 s |
+| twotone | two tones at 2.400 and 2.390 GHz at -30 and -20 dBm, IM3 at 30 MHz, at reltol 1e-5, vntol 1e-8 and chgtol 1e-18 | by hand (`make twotone`) | 4 to 8 CPU minutes a level |
+| held | the model's feedthrough terms at the trim point and the four extremes, and on a sample the prediction beside the isolation testbench at the converged settings | by hand (`make held`) | about 1 minute a point for the terms, 40 minutes a sample |
 
 Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run AB took 18.0 minutes on 8 cores and 102 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), the 12 supply and temperature points of the cg row included, so a 2-core machine would need about 51 minutes. Run X took 15.6 minutes on 8 cores and 86 CPU minutes, run T 13.8 minutes and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
 
 ## Design documents
 
+- doc/datasheet.md describes the macro for a designer who integrates it, with its plots in doc/plots, generated by scripts/plots.py.
+- doc/model.md describes the behavioural model, its block runs, its agreement with the transistors, the two-tone check and the held trim.
 - doc/design_review.rst holds the review of the plan, its findings and the run that covers each.
 - doc/design_notes.md holds the design failures met so far, with their causes and fixes.
 - doc/trim.md describes the trim network and its bank, the contact heads, the residue and the range, the decomposition of the residue, the numerical floor of the isolation transient, and the trim procedure.

@@ -165,3 +165,19 @@ Analysis: full scale at ff is 0.83 of tt's because the injection goes as C^2 r^2
 The trim_gain and trim_median rows were met in every CI run, but on a draw of samples other than signoff's, the isolation testbench's tolerances (reltol 1e-4 with the default chgtol) left 1e-5 to 6e-5 of the LO of numerical error on each residue, as large as the trimmed values. The search on the largest sample picked code -7 and read -91.0 dB where a tighter run read about -84 dB for the same code, and the share of samples gaining 12 dB read 0.64, 0.27 or 0.45 by the settings alone. The rows were met by numerical chance as much as by the circuit. A converged reference (`make converged`, doc/trim.md, Converged reference) now runs the whole procedure at reltol 1e-6, vntol 1e-9 and chgtol 1e-18, and the testbench's error against it is added to every trimmed and held value that CI judges. At the reference's settings every sample at tt gains 12 dB or more (median gain 19.5 dB), and the worst held value over tt, ss and ff is -90.6 dB (run AA). With the testbench's error added, CI can no longer show the trim gain or the mismatch-free floor, and those rows stand open in CI with the reference's figures. The testbench's tolerances were kept, because the cheaper arrangements tried stayed at 9e-6 to 7e-5 of error, and the reference's settings cost 37 times as much.
 
 Two details of the deck were found on the way. With reltol 1e-7, or with the tolerances set by an option line after a reset, or with the macro's VSS on a 0 V source, a run can stop 40 fs in with 'timestep too small' at the decoder's power-down nodes, and an abstol of 1e-15 A does the same at reltol 1e-7. Two samples of run AA stopped this way at the reference's own settings. The deck now carries one set of tolerances, read with the deck, and stays on the simulator's ground unless the ground is moved.
+
+## Model block runs
+
+The first cut of the model took k_sw from the quad's static steering curve under a sine of the LO's peak, 0.94 at tt, and read 10.07 dB of conversion gain against the transistors' 9.22 dB, 0.85 dB over the model_agreement limit of 0.5 dB. The static curve leaves out the current that the quad source nodes' capacitance takes at each crossing and the pair's output impedance. k_sw now comes from a transient of the quad, loads and followers fed at the quad source nodes by a known current at 2.40 GHz (0.79 to 0.80), and Gm from the pair's short-circuit current with those nodes shorted at RF, so the model agrees within 0.25 dB at every corner (run AC).
+
+Three other faults of the first block runs were found on the way. The pair's DC sweep drove one gate from VRF and left the other at VRF, so the driven gate's bias resistor drew its current out of the 20 uA bias stack, VRF fell and the pair's differential current went to zero beyond 40 mV; both gates are now driven apart. The transconductor's noise was first taken with the quad source nodes shorted, which grounds the switches' sources and adds their noise at its largest (6.7e-22 against 4.0e-22 A^2/Hz at 2.40 GHz); it is now taken as the current that leaves a quad held switched. The IF noise with the quad held balanced read 47 nV per root hertz at the pins, most of it the switches, which conduct together only near the LO's crossings; it is now averaged over static drives along the LO cycle, with the pair's own low-frequency share taken out.
+
+## A planted fault for the model rows
+
+The specification asks for a planted circuit fault that moves a figure of the model enough to fail a model row. The IIP3 row was the aim, and no single slip outside the drawn core took the model's IIP3 below -10 dBm in three attempts, each a change of the extracted netlist's schematic cells run through the model's block runs (the figures marked as estimates take k_sw as 0.79 and were not run through the quad transient).
+
+1. A starved tail, the bias mirror's reference diode written 40 um wide instead of 4 um (tail 0.1 mA): -6.9 dBm at tt and -8.3 dBm at ss. With 80 and 200 um the pair block alone gives -8.1 dBm at ss. In weak inversion the pair's intercept stops falling near 0.24 V at the gates.
+2. The followers: standard threshold instead of lvt -6.5 dBm, bodies on VSS -3.6 dBm, four times the sink width -8.0 dBm (estimate), a tenth of the follower's width -9.7 dBm (estimate), all at ss, where the IF pins sit lowest.
+3. The bias replicas: the VLO drop resistor 64, 23 or 11.5 um long instead of 46 um, -3.7 to -6.4 dBm, and the VRF replica's resistor 50 or 75 um long instead of 25 um, -6.2 to +0.5 dBm (estimates at ss and tt).
+
+The starved tail of attempt 1 does fail model_agreement: at tt the model gives -9.0 dB and the transistors -19.8 dB. Its quad transient and its conversion transient take 10 to 15 minutes each, against about one minute for the designed circuit, so three corners would take CI past its 150 CPU minutes. A reference diode half as wide doubles the tail, and at ss the circuit stops converting (model -103.3 dB, transistors -104.0 dB, 0.7 dB apart), a collapse rather than a moved figure. The item stays in signoff/pending.
