@@ -196,7 +196,7 @@ were measured on its extraction.
        states the largest residue that holds -75 dB at each corner (4.05, 3.49 and 3.42 sigma at tt,
        ss and ff).
      - ``make held`` (run AD): the terms at tt, ss and ff, and three samples at tt beside the isolation
-       testbench at the converged settings
+       testbench at the converged settings, agreeing within 1.5e-5 of the LO
    * - F10
      - The cg row was judged at each corner's own supply and temperature only. At ff with 1.62 V and
        85 C the extracted core gives 6.68 dB, 0.68 dB over the limit, a point that no run covered.

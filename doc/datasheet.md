@@ -63,9 +63,9 @@ Each figure is marked by where it comes from: E is the whole circuit on transist
 | Supply power | tt, 1.8 V, 27 C | | 2.69 | 3.05 | mW | E | AB |
 | Power-down supply current | LO applied, ff, 1.98 V, 85 C | | | 0.012 | uA | E | AB |
 | Wake-up, PD release to IF within 1 dB | every corner | | 0.33 | 0.38 | us | E | AB |
-| Model against transistors, conversion gain | same corner | | 0.25 | | dB | M, E | AC |
+| Model against transistors, conversion gain | same corner | 0.07 | 0.25 | 0.25 | dB | M, E | AC |
 
-The typical conversion gain is that of the transistors at tt, 1.8 V and 27 C in run AC. The maximum supply power is at ss, 1.98 V and -40 C.
+The typical conversion gain is that of the transistors at tt, 1.8 V and 27 C in run AC. The maximum supply power is at ss, 1.98 V and -40 C. The noise figure is an estimate from .noise runs scaled for switching, because ngspice has no periodic noise analysis (doc/model.md, Noise figure). The model's IIP3 reads 0.6 to 1.2 dB above the two-tone transient of the transistors, which counts only where the third-order product rises with a slope of 3 plus or minus 0.3.
 
 ## LO-to-IF isolation
 
@@ -109,7 +109,7 @@ The residue and the injection drift apart when the code is held away from 1.8 V 
 | ss | 3.38 sigma | 3.49 sigma | 1.98 V, -40 C |
 | ff | 2.61 sigma | 3.42 sigma | 1.62 V, -40 C |
 
-Sigma is that of the untrimmed residue at tt along its axis, 8.42e-5 of the LO (-81.5 dB, 96 samples, run Q), and the figures are the model's (M, run AD). The model's held values agree with the converged isolation testbench on three samples at tt within 1.0e-5 of the LO (doc/model.md, Held trim). A residue of 3.5 sigma at ff, held at 1.98 V and -40 C, read -73.9 dB at the testbench's tolerances (run L).
+Sigma is that of the untrimmed residue at tt along its axis, 8.42e-5 of the LO (-81.5 dB, 96 samples, run Q), and the figures are the model's (M, run AD). The model's held values agree with the converged isolation testbench on three samples at tt within 1.5e-5 of the LO (doc/model.md, Held trim). A residue of 3.5 sigma at ff, held at 1.98 V and -40 C, read -73.9 dB at the testbench's tolerances (run L).
 
 ## Power-down and wake-up
 

@@ -20,7 +20,7 @@ Holding the quad's gates with sources from VLO, rather than driving the LO pins,
 
 ## Conversion gain
 
-The gain from the RF pin to the IF pins is (2/pi) Gm |Z_L(f_IF)| A_buf(f_IF) k_sw, with Gm the differential short-circuit drain current of the pair per RF pin volt and Z_L the impedance of one IF node for a differential current. k_sw is the quad's IF output in the quad run over that of ideal commutation of the same current. It holds the LO's finite slope, the current that the quad source nodes' capacitance takes at each crossing and the pair's output impedance. The quasi-static k_sw, taken from the steering curve under a sine of the LO's peak, is printed beside it (k_sw_static). It is 0.94 at every corner, against 0.79 to 0.80 from the quad run, and with it the model read 0.85 dB above the transistors at tt.
+The gain from the RF pin to the IF pins is (2/pi) Gm |Z_L(f_IF)| A_buf(f_IF) k_sw, with Gm the differential short-circuit drain current of the pair per RF pin volt and Z_L the impedance of one IF node for a differential current. k_sw is the quad's IF output in the quad run over that of ideal commutation of the same current. It holds the LO's finite slope, the current that the quad source nodes' capacitance takes at each crossing and the pair's output impedance. The quasi-static k_sw, taken from the steering curve under a sine of the LO's peak, is printed beside it (k_sw_static). It is 0.94 at every corner, against 0.79 to 0.80 from the quad run, and the first cut of the model, which took k_sw from it, read 0.85 dB above the transistors at tt.
 
 Figures of run AC, the core extracted:
 
@@ -36,7 +36,7 @@ Figures of run AC, the core extracted:
 | Conversion gain, transistors (E) | 9.22 dB | 11.16 dB | 6.98 dB |
 | cg_error_db (model_agreement, at most 0.5 dB) | 0.25 dB | 0.17 dB | 0.07 dB |
 
-cg_error_db is the magnitude of the model's gain less the transistors'. The signed difference is printed as cg_error_signed_db (-0.25, -0.17 and +0.07 dB). The transistors' figure is the convert testbench's measurement, repeated inside the model testbench because testbenches share no results.
+The two transients were repeated at tt with reltol 1e-6, vntol 1e-9 and chgtol 1e-18 and with their window 100 ns later (run AH). At the tighter tolerances the quad run's output falls by 0.09 dB and the transistors' gain by 0.11 dB (9.11 dB), so the model's error stays at 0.23 dB. With the later window the quad run moves by 0.003 dB at the testbench's tolerances, and the conversion transient by 0.0002 dB at the tighter ones. cg_error_db is the magnitude of the model's gain less the transistors'. The signed difference is printed as cg_error_signed_db (-0.25, -0.17 and +0.07 dB). The transistors' figure is the convert testbench's measurement, repeated inside the model testbench because testbenches share no results.
 
 ## IIP3
 
@@ -125,14 +125,16 @@ The prediction was compared with the isolation testbench at the converged settin
 | 1, -4 | 1.62 V, 85 C | -85.7 dB | -85.5 dB | -110.4 dB | -112.1 dB |
 | 1, -4 | 1.98 V, -40 C | -81.0 dB | -79.6 dB | -102.1 dB | -101.6 dB |
 | 1, -4 | 1.98 V, 85 C | -84.4 dB | -84.8 dB | -104.5 dB | -97.7 dB |
+| 2, -3 | 1.62 V, -40 C | -82.7 dB | -83.3 dB | -92.6 dB | -94.3 dB |
+| 2, -3 | 1.62 V, 85 C | -86.7 dB | -87.0 dB | -100.1 dB | -103.4 dB |
+| 2, -3 | 1.98 V, -40 C | -80.9 dB | -81.1 dB | -96.7 dB | -93.4 dB |
+| 2, -3 | 1.98 V, 85 C | -85.7 dB | -86.4 dB | -111.7 dB | -102.9 dB |
 | 3, +4 | 1.62 V, -40 C | -81.6 dB | -82.6 dB | -96.9 dB | -101.9 dB |
 | 3, +4 | 1.62 V, 85 C | -86.3 dB | -86.2 dB | -101.6 dB | -102.6 dB |
 | 3, +4 | 1.98 V, -40 C | -80.6 dB | -80.4 dB | -102.0 dB | -97.3 dB |
 | 3, +4 | 1.98 V, 85 C | -84.8 dB | -85.7 dB | -97.4 dB | -99.7 dB |
 
-At the trim point the samples read -83.1 dB (sample 1) and -83.9 dB (sample 3) at code zero and -116.1 and -103.9 dB trimmed. The code-zero residue's drift is predicted within 1.4 dB. The held values lie between -96.9 and -110.4 dB, that is under 1.4e-5 of the LO, and the largest difference between prediction and measurement is 1.0e-5 of the LO (sample 1) and 7.8e-6 (sample 3), about the converged reference's own uncertainty of 7e-6 (pending item reference-convergence). The comparison therefore bounds the model's error on a held value at about 1e-5 of the LO (-100 dB), 25 dB under the isolation row, and cannot resolve it more finely.
-
-Sample 2 (held code +3) had not finished its last point, code zero at 1.98 V and 85 C, when this table was made.
+At the trim point the samples read -83.1, -84.7 and -83.9 dB at code zero and -116.1, -99.7 and -103.9 dB trimmed. The code-zero residue's drift is predicted within 1.4 dB. The held values lie between -92.6 and -111.7 dB, that is under 2.4e-5 of the LO, and the largest difference between prediction and measurement is 1.0e-5, 1.45e-5 and 7.8e-6 of the LO on samples 1, 2 and 3, about twice the converged reference's own uncertainty of 7e-6 (pending item reference-convergence). The comparison therefore bounds the model's error on a held value at about 1.5e-5 of the LO (-97 dB), 22 dB under the isolation row, and cannot resolve it more finely.
 
 A residue R along the injection's axis that is trimmed to nothing at the trim point returns at a point as R times the difference of its residue and injection ratios, and a residue beyond full scale leaves its untrimmed part to grow with the residue's law. With the mismatch-free floor of the converged reference (-104.8 dB) added in the worst phase, the largest residue that stays within -75 dB at the trim point and the four extremes is, in sigma of the residue at tt (8.42e-5 of the LO over 96 samples, run Q):
 
