@@ -163,7 +163,7 @@ make test
 
 The project needs the `signoff` command, which judges every figure against the specification's limits. `signoff run signoff/fatmixer.toml` runs every testbench at the typical, slow and fast corners, with an 11-sample fixed-seed mismatch run where matching matters, and `signoff run signoff/core.toml` checks the drawn core. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of rows and parts not yet met or built, which CI prints. CI (`.ci/run`) rebuilds the decoder netlist and checks it against the committed one, runs the tests, draws and extracts the core and checks its contact heads, runs `signoff run` on every configuration in signoff/ and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
-Three faults are planted by patches to a copy of the project (tests/faults), each of which must turn a passing row into a failing one: the VRF power-down clamp left out of the bias (caught by pd_float), the VSS screen between the LO and load capacitors left out of the drawing (caught by the coupling asymmetry row), and the decoder's cross and straight bank gates swapped (caught by logic_bench). No circuit fault that moves a model figure enough to fail a model row was found within CI's budget (pending item fault-circuit-model).
+Four faults are planted by patches to a copy of the project (tests/faults), each of which must turn a passing row into a failing one: the VRF power-down clamp left out of the bias (caught by pd_float), the VLO replica's drop resistor at half its length, which puts the pair at the edge of triode at ss so that the model's gain falls 2.6 dB under the transistors' (caught by model_agreement), the VSS screen between the LO and load capacitors left out of the drawing (caught by the coupling asymmetry row), and the decoder's cross and straight bank gates swapped (caught by logic_bench).
 
 The tools are ngspice 45 with libngspice (the isolation testbenches hold one session open through it, in the kit's compatibility mode), Yosys with read_slang, Magic, netgen and KLayout, Icarus Verilog, OpenROAD with its stock flow (ORFS) in $FLOW_HOME, Python 3.11 with numpy, pytest, gdstk and matplotlib, and the SKY130 PDK under $PDK_ROOT.
 
@@ -181,7 +181,7 @@ The tools are ngspice 45 with libngspice (the isolation testbenches hold one ses
 | converged | the isolation procedure at the reference's settings, each run repeated at the testbench's; the tighter and longer checks and three cheaper arrangements on three samples at tt | by hand (`make converged`), every sample at tt, the three largest residues at ss and ff | about 50 CPU minutes a sample, 25 a check run (run AA) |
 | bank | the four T networks alone in an AC analysis at 2.41 GHz, every signed code, 200 mismatch draws on two processes | by hand (`make bank`) | about 1 minute |
 | residue | the zero-code residue for one sigma of each mismatch source, on the schematic | by hand (`make residue`) | 23 minutes, 45 CPU minutes (run before the 8 ps step) |
-| model | the model's block runs (AC, DC, .noise and one transient of the quad), its figures, then the transistors' own conversion transient | 3 corners | about 3.5 CPU minutes a corner (run AC) |
+| model | the model's block runs (AC, DC, .noise and one transient of the quad), its figures, then the transistors' own conversion transient | 3 corners, and the planted fault | about 3.5 CPU minutes a corner (run AC) |
 | logic | the decoder's self-checking testbench over the 64 combinations of PD and TRIM, on the RTL and on the synthesised netlist, and the reset test, in Icarus | once | 1 s |
 | flow | the kit's stock OpenROAD flow (sky130hd) on the synthesised decoder, timed at its slow and fast corners with a 5 % derate | once | 44 s |
 | twotone | two tones at 2.400 and 2.390 GHz at -30 and -20 dBm, IM3 at 30 MHz, at reltol 1e-5, vntol 1e-8 and chgtol 1e-18 | by hand (`make twotone`) | 4 to 8 CPU minutes a level |

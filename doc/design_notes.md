@@ -174,10 +174,10 @@ Three other faults of the first block runs were found on the way. The pair's DC 
 
 ## A planted fault for the model rows
 
-The specification asks for a planted circuit fault that moves a figure of the model enough to fail a model row. The IIP3 row was the aim, and no single slip outside the drawn core took the model's IIP3 below -10 dBm in three attempts, each a change of the extracted netlist's schematic cells run through the model's block runs (the figures marked as estimates take k_sw as 0.79 and were not run through the quad transient).
+The specification asks for a planted circuit fault that moves a figure of the model enough to fail a model row. The IIP3 row was the first aim, and no single slip outside the drawn core took the model's IIP3 below -10 dBm in three attempts, each a change of the extracted netlist's schematic cells run through the model's block runs (the figures marked as estimates take k_sw as 0.79 and were not run through the quad transient).
 
 1. A starved tail, the bias mirror's reference diode written 40 um wide instead of 4 um (tail 0.1 mA): -6.9 dBm at tt and -8.3 dBm at ss. With 80 and 200 um the pair block alone gives -8.1 dBm at ss. In weak inversion the pair's intercept stops falling near 0.24 V at the gates.
 2. The followers: standard threshold instead of lvt -6.5 dBm, bodies on VSS -3.6 dBm, four times the sink width -8.0 dBm (estimate), a tenth of the follower's width -9.7 dBm (estimate), all at ss, where the IF pins sit lowest.
 3. The bias replicas: the VLO drop resistor 64, 23 or 11.5 um long instead of 46 um, -3.7 to -6.4 dBm, and the VRF replica's resistor 50 or 75 um long instead of 25 um, -6.2 to +0.5 dBm (estimates at ss and tt).
 
-The starved tail of attempt 1 does fail model_agreement: at tt the model gives -9.0 dB and the transistors -19.8 dB. Its quad transient and its conversion transient take 10 to 15 minutes each, against about one minute for the designed circuit, so three corners would take CI past its 150 CPU minutes. A reference diode half as wide doubles the tail, and at ss the circuit stops converting (model -103.3 dB, transistors -104.0 dB, 0.7 dB apart), a collapse rather than a moved figure. The item stays in signoff/pending.
+The starved tail of attempt 1 fails model_agreement (at tt the model gives -9.0 dB and the transistors -19.8 dB), but its quad transient and its conversion transient take 10 to 15 minutes each, against about one minute for the designed circuit, so three corners would take CI past its budget. The VLO slip of attempt 3, run through the whole model testbench, fails model_agreement at normal speed: with the drop resistor 23 um long, VLO and the quad source nodes sit lower, the pair's Gm at ss falls from 5.72 to 4.08 mS as its drains near triode, and the model gives 7.37 dB against the transistors' 10.00 dB, 2.63 dB apart. The model's block runs take the pair and the quad apart, and at that edge they no longer describe the two together. This slip is the planted fault (tests/faults/low_vlo.patch, caught by model_agreement at ss), and the IIP3 row's margin of 6 dB or more over every slip tried is recorded here.
