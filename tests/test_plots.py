@@ -23,8 +23,11 @@ def edited(tmp_path, name, old, new):
 
 
 def copied_isolation(tmp_path):
+    """The hand-written isolation records laid out as a sign-off run's folders."""
     folder = tmp_path / "isolation"
-    shutil.copytree(CASES / "isolation", folder)
+    for record in sorted((CASES / "isolation").glob("*.txt")):
+        (folder / record.stem).mkdir(parents=True)
+        shutil.copy(record, folder / record.stem / "command.log")
     return folder
 
 
@@ -69,8 +72,8 @@ def test_missing_values_file_fails(tmp_path):
 
 # isolation samples
 
-def test_isolation_reads_samples_without_the_mismatch_free_circuit():
-    isolation = plots.read_isolation(CASES / "isolation")
+def test_isolation_reads_samples_without_the_mismatch_free_circuit(tmp_path):
+    isolation = plots.read_isolation(copied_isolation(tmp_path))
     assert sorted(isolation) == ["ff", "ss", "tt"]
     assert isolation["tt"].zero == [-83.3, -79.8]
     assert len(isolation["tt"].held) == 10
@@ -124,39 +127,39 @@ def test_isolation_missing_corner_fails(tmp_path):
 # trim injection
 
 def test_trimpath_table():
-    table = plots.read_trimpath(CASES / "trimpath.log")
+    table = plots.read_trimpath(CASES / "trimpath_table.txt")
     assert len(table) == 10
     assert table[15] == (pytest.approx(2.52e-4), pytest.approx(-175.2))
     assert table[-1][1] == pytest.approx(3.5)
 
 
 def test_trimpath_missing_code_fails(tmp_path):
-    path = edited(tmp_path, "trimpath.log", "  -15  2.5200e-04       4.80            nan\n", "")
+    path = edited(tmp_path, "trimpath_table.txt", "  -15  2.5200e-04       4.80            nan\n", "")
     with pytest.raises(plots.PlotError, match="no row for code -15"):
         plots.read_trimpath(path)
 
 
 def test_held_table_is_the_code_table():
-    table = plots.read_held(CASES / "held.log")
+    table = plots.read_held(CASES / "held_table.txt")
     assert sorted(table) == list(range(-15, 16))
     assert table[-15] == (pytest.approx(2.52e-4), pytest.approx(11.1))
     assert table[0] == (0.0, 0.0)
 
 
 def test_held_garbled_row_fails(tmp_path):
-    path = edited(tmp_path, "held.log", "    7  1.1760e-04    -170.00", "    7  1.1760e-04")
+    path = edited(tmp_path, "held_table.txt", "    7  1.1760e-04    -170.00", "    7  1.1760e-04")
     with pytest.raises(plots.PlotError, match="line 32: cannot read .* as 3 numbers"):
         plots.read_held(path)
 
 
 def test_held_nan_injection_fails(tmp_path):
-    path = edited(tmp_path, "held.log", "    3  5.0400e-05    -170.00", "    3         nan    -170.00")
+    path = edited(tmp_path, "held_table.txt", "    3  5.0400e-05    -170.00", "    3         nan    -170.00")
     with pytest.raises(plots.PlotError, match="code 3 has no finite, nonzero injection"):
         plots.read_held(path)
 
 
 def test_held_without_code_table_fails(tmp_path):
-    path = edited(tmp_path, "held.log", " code   injection  angle_deg", "held: timestep too small")
+    path = edited(tmp_path, "held_table.txt", " code   injection  angle_deg", "held: timestep too small")
     with pytest.raises(plots.PlotError, match="no table headed code injection angle_deg"):
         plots.read_held(path)
 
@@ -207,7 +210,7 @@ def png_size(path):
 
 
 def test_injection_plot_is_written(tmp_path, capsys):
-    for name, bench, log in (("trimpath", "trimpath", "trimpath.log"), ("held", "held", "held.log")):
+    for name, bench, log in (("trimpath", "trimpath", "trimpath_table.txt"), ("held", "held", "held_table.txt")):
         folder = tmp_path / name / "spec" / bench / "tt"
         folder.mkdir(parents=True)
         shutil.copy(CASES / log, folder / "command.log")
