@@ -72,8 +72,9 @@ Every figure below names the run that made it and whether it comes from the extr
 | AH | the model testbench's quad run and conversion transient at tt (run AC's decks) with reltol 1e-6, vntol 1e-9 and chgtol 1e-18, the quad run with its stop 100 ns later at the testbench's tolerances, and the conversion transient with its stop 100 ns later at the tighter ones | 8bab86f |
 | AI | `bash .ci/run` on a fresh clone, with an empty HOME and environment, no standard input and a read-only copy of shared/ beside it, with the model, logic and flow testbenches and the decoder fault; other simulations of this list ran beside it | 38451f0 |
 | AJ | `bash .ci/run` on a fresh clone as in run AI, with the planted circuit fault of the model (the VLO replica's drop resistor at half its length) | 31fa08e |
+| AK | `bash .ci/run` on a fresh clone as in run AI, after the plot tests' records became hand-written text files | b99f5bc |
 
-In run AJ, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 15 of 18 rows met, and its three planted faults are caught (the model fault by model_agreement at every corner, 2.17 to 2.63 dB). The open rows are trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the converged reference meets (run AA). Every figure that run AB gave is the same in runs AI and AJ.
+In runs AJ and AK, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 15 of 18 rows met, and its three planted faults are caught (the model fault by model_agreement at every corner, 2.17 to 2.63 dB). The open rows are trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the converged reference meets (run AA). Every figure that run AB gave is the same in runs AI, AJ and AK.
 
 | Row | Limit | Figure | Where | From | Run | Status |
 |---|---|---|---|---|---|---|
@@ -188,7 +189,7 @@ The tools are ngspice 45 with libngspice (the isolation testbenches hold one ses
 | twotone | two tones at 2.400 and 2.390 GHz at -30 and -20 dBm, IM3 at 30 MHz, at reltol 1e-5, vntol 1e-8 and chgtol 1e-18 | by hand (`make twotone`) | 4 to 8 CPU minutes a level |
 | held | the model's feedthrough terms at the trim point and the four extremes, and on a sample the prediction beside the isolation testbench at the converged settings | by hand (`make held`) | about 1 minute a point for the terms, 40 minutes a sample |
 
-Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run AJ took 23.4 minutes on 8 cores and 127 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 64 minutes. Run AI, without the model fault and with other simulations running beside it, took 24.0 minutes and 117 CPU minutes. Run AB took 18.0 minutes on 8 cores and 102 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), the 12 supply and temperature points of the cg row included, so a 2-core machine would need about 51 minutes. Run X took 15.6 minutes on 8 cores and 86 CPU minutes, run T 13.8 minutes and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
+Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run AK took 22.8 minutes on 8 cores and 123 CPU minutes, run AJ 23.4 minutes and 127 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 64 minutes. Run AI, without the model fault and with other simulations running beside it, took 24.0 minutes and 117 CPU minutes. Run AB took 18.0 minutes on 8 cores and 102 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), the 12 supply and temperature points of the cg row included, so a 2-core machine would need about 51 minutes. Run X took 15.6 minutes on 8 cores and 86 CPU minutes, run T 13.8 minutes and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
 
 ## Design documents
 
