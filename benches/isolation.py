@@ -68,7 +68,7 @@ rifn ifn vss 10k
 
 @dataclasses.dataclass(frozen=True)
 class Settings:
-    """Simulator tolerances, maximum step and stop of one feedthrough run."""
+    """Simulator tolerances, maximum step, stop and fitted LO periods of one feedthrough run."""
 
     reltol: float
     vntol: float
@@ -77,6 +77,7 @@ class Settings:
     step: float
     stop: float
     ground: float = 0.0
+    periods: int = PERIODS
 
     def option_line(self):
         return (f"option reltol={self.reltol:g} vntol={self.vntol:g} abstol={self.abstol:g} "
@@ -91,15 +92,18 @@ class Settings:
     def longer(self, factor=4.0):
         return dataclasses.replace(self, stop=self.stop * factor)
 
+    def fitted(self, stop, periods):
+        return dataclasses.replace(self, stop=stop, periods=periods)
 
-# CI's settings; their error against the reference is measured by 'make converged'
+
+# CI's settings; their error against the reference is measured by 'make bound'
 TESTBENCH = Settings(reltol=1e-4, vntol=1e-6, abstol=1e-12, chgtol=1e-14, step=8e-12, stop=32e-9)
 
 # converged settings, shown against tolerances ten times tighter and a stop four times longer
 REFERENCE = Settings(reltol=1e-6, vntol=1e-9, abstol=1e-12, chgtol=1e-18, step=8e-12, stop=32e-9)
 
 # largest difference of the testbench from the reference over the zero-code, trimmed and held runs
-# of 'make converged' at each corner, in units of the LO, rounded up (run AA in the README: 4.87e-5,
+# of 'make bound' at each corner, in units of the LO, rounded up (run AA in the README: 4.87e-5,
 # 2.25e-5 and 3.76e-5); the mismatch-free circuit has its own (1.06e-5), because its symmetry
 # cancels most of the error
 ERROR_BOUND = {"tt": 4.9e-5, "ss": 2.3e-5, "ff": 3.8e-5}
@@ -111,10 +115,22 @@ def bounded(value, bound):
     return abs(value) + bound
 
 
+def bounded_zero(value, bound):
+    """Magnitude of a zero-code value with the bound taken off; a bound larger than it leaves nothing."""
+    return max(abs(value) - bound, 0.0)
+
+
 def trim_figures(zero, trimmed, bound=0.0, required_db=12.0):
-    """Gain of the trim in dB, with the bound added to the trimmed value, and whether it reaches the required gain."""
-    gain = trim.iso_db(zero) - trim.iso_db(bounded(trimmed, bound))
+    """Gain of the trim in dB, 20 log((|zero| - bound) / (|trimmed| + bound)), and whether it reaches the required gain.
+
+    Where the bound takes the whole zero-code value the gain is minus infinity: that sample shows no gain.
+    """
+    gain = trim.iso_db(bounded_zero(zero, bound)) - trim.iso_db(bounded(trimmed, bound))
     return gain, 1 if gain >= required_db else 0
+
+
+def gain_text(gain):
+    return f"{gain:.2f} dB" if math.isfinite(gain) else "none (the bound takes the whole zero-code value)"
 
 
 def error_bound(corner_name, header):
@@ -179,7 +195,7 @@ def measure_commands(pins, vdd, temp, record, settings=TESTBENCH, read_with=None
     reset returns every option to the deck's, so the temperature is set after it, and so are the
     tolerances where the deck was read with others.
     """
-    start = settings.stop - (PERIODS + 1) / F_LO
+    start = settings.stop - (settings.periods + 1) / F_LO
     tolerances = [] if read_with and read_with.option_line() == settings.option_line() else [settings.option_line()]
     return [
         f"alterparam code={pins}",
@@ -220,7 +236,7 @@ class Bench:
         self.runs += 1
         time, columns = trim.read_record(record)
         record.unlink()
-        return trim.feedthrough(time, columns[0], columns[1], F_LO, PERIODS)
+        return trim.feedthrough(time, columns[0], columns[1], F_LO, settings.periods)
 
 
 def held_values(corner, result, measure):
@@ -239,7 +255,10 @@ def print_figures(result, held, runs, bound):
     print(f"error_bound = {bound:.3e}")
     print(f"iso_zero_db = {trim.iso_db(zero):.3f}")
     print(f"residue_phase_deg = {math.degrees(cmath.phase(zero)):.2f}")
-    print(f"trim_gain_db = {gain:.3f}")
+    if math.isfinite(gain):
+        print(f"trim_gain_db = {gain:.3f}")
+    else:
+        print(f"trim gain with the bound: {gain_text(gain)}")
     print(f"trim_hit = {hit}")
     for _, value in held:
         print(f"iso_db = {trim.iso_db(bounded(value, bound)):.3f}")
@@ -255,8 +274,15 @@ ATTEMPTS = {
     "ground_tight": dataclasses.replace(TESTBENCH, reltol=1e-5, vntol=1e-8, chgtol=1e-18, ground=IF_LEVEL),
 }
 
+# the trim rows on the transistors: the reference's tolerances with a 96-period fit at a 64 ns stop,
+# checked against a 240-period fit at 128 ns and against the same fit with the ground moved
+LONG = REFERENCE.fitted(64e-9, 96)
+LONGEST = REFERENCE.fitted(128e-9, 240)
+LONG_GROUND = dataclasses.replace(LONG, ground=IF_LEVEL)
+
 SETTINGS = {"testbench": TESTBENCH, "reference": REFERENCE, "tighter": REFERENCE.tighter(),
-            "longer": REFERENCE.longer(), **ATTEMPTS}
+            "longer": REFERENCE.longer(), **ATTEMPTS,
+            "long": LONG, "longest": LONGEST, "long_ground": LONG_GROUND}
 
 
 def print_phasor(label, code, point, value, cpu):
@@ -306,9 +332,11 @@ def main():
         print(f"trim_code = {result.code}")
         print(f"error_bound = {bound:.3e}")
         print(f"iso_zero_db = {trim.iso_db(zero):.3f}")
-        print(f"iso_trim_db = {trim.iso_db(bounded(result.value, bound)):.3f}")
+        print(f"iso_trim_db = {trim.iso_db(result.value):.3f}")
         print(f"residue_re = {zero.real:.6e}")
         print(f"residue_im = {zero.imag:.6e}")
+        print(f"trimmed_re = {result.value.real:.6e}")
+        print(f"trimmed_im = {result.value.imag:.6e}")
         return
 
     # code held at the corner and at the four extremes

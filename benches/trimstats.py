@@ -13,6 +13,12 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import isolation
+from fatmixer import trim
+
 REQUIRED_DB = 12.0
 SET_SIZE = 11
 SETS = 10000
@@ -40,7 +46,10 @@ def sample_header(header, seed):
     return seeded
 
 
-def read_figures(text, names=("iso_zero_db", "iso_trim_db", "error_bound", "residue_re", "residue_im")):
+SEARCH_FIGURES = ("trim_code", "error_bound", "residue_re", "residue_im", "trimmed_re", "trimmed_im")
+
+
+def read_figures(text, names=SEARCH_FIGURES):
     figures = {}
     for line in text.splitlines():
         match = re.fullmatch(r"(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)", line.strip())
@@ -57,6 +66,19 @@ def median_gain(zero_db, trimmed_db):
     if not zero_db or len(zero_db) != len(trimmed_db):
         raise ValueError("need one trimmed value for each zero-code value")
     return statistics.median(zero_db) - statistics.median(trimmed_db)
+
+
+def trim_rows(zero, trimmed, bound, required_db=REQUIRED_DB):
+    """Share of samples gaining the required dB, and the median gain, with the bound taken off each zero-code
+    value and added to each trimmed one. A sample whose zero-code value the bound takes whole shows no gain."""
+    if not zero or len(zero) != len(trimmed):
+        raise ValueError("need one trimmed value for each zero-code value")
+    if not (math.isfinite(bound) and bound >= 0):
+        raise ValueError(f"the bound must be a finite magnitude, got {bound!r}")
+    hits = [isolation.trim_figures(z, t, bound, required_db)[1] for z, t in zip(zero, trimmed)]
+    zero_db = [trim.iso_db(isolation.bounded_zero(z, bound)) for z in zero]
+    trimmed_db = [trim.iso_db(isolation.bounded(t, bound)) for t in trimmed]
+    return sum(hits) / len(hits), median_gain(zero_db, trimmed_db)
 
 
 def principal_axes(residues):
@@ -123,17 +145,28 @@ def main():
             print(f"sample {seed}: zero {figures['iso_zero_db']:.2f} dB")
         return
 
-    # the trimmed values carry the testbench's error bound
-    for seed, figures in zip(seeds, results):
-        print(f"sample {seed}: zero {figures['iso_zero_db']:.2f} dB, trimmed {figures['iso_trim_db']:.2f} dB")
-    print(f"error_bound = {results[0]['error_bound']:.3e}")
-    zero_db = [f["iso_zero_db"] for f in results]
-    trimmed_db = [f["iso_trim_db"] for f in results]
-    print(f"trim_median_gain_db = {median_gain(zero_db, trimmed_db):.3f}")
+    # each gain with the testbench's error bound taken off the zero-code value and added to the trimmed one
+    bounds = {figures["error_bound"] for figures in results}
+    if len(bounds) != 1:
+        raise ValueError(f"the samples carry different error bounds: {sorted(bounds)}")
+    bound = bounds.pop()
+    zero = [complex(f["residue_re"], f["residue_im"]) for f in results]
+    trimmed = [complex(f["trimmed_re"], f["trimmed_im"]) for f in results]
+    for seed, figures, z, t in zip(seeds, results, zero, trimmed):
+        gain = isolation.trim_figures(z, t, bound)[0]
+        print(f"sample {seed}: zero {abs(z):.3e} ({trim.iso_db(z):.2f} dB), code {figures['trim_code']:+.0f}, "
+              f"trimmed {abs(t):.3e} ({trim.iso_db(t):.2f} dB), gain with the bound {isolation.gain_text(gain)}")
+    print(f"error_bound = {bound:.3e}")
+    share, median = trim_rows(zero, trimmed, bound)
+    print(f"trim_hit_share = {share:.4f}")
+    print(f"trim_median_gain_db = {median:.3f}")
     if len(seeds) > SET_SIZE:
+        zero_db = [trim.iso_db(isolation.bounded_zero(z, bound)) for z in zero]
+        trimmed_db = [trim.iso_db(isolation.bounded(t, bound)) for t in trimmed]
         gains = set_gains(zero_db, trimmed_db)
-        print(f"set_gain_p10_db = {np.percentile(gains, 10):.3f}")
-        print(f"set_gain_p50_db = {np.percentile(gains, 50):.3f}")
+        # no interpolation between percentiles, because a sample that shows no gain is minus infinity
+        print(f"set_gain_p10_db = {np.percentile(gains, 10, method='inverted_cdf'):.3f}")
+        print(f"set_gain_p50_db = {np.percentile(gains, 50, method='inverted_cdf'):.3f}")
         print(f"set_share_12db = {np.mean(gains >= REQUIRED_DB):.4f}")
 
 

@@ -124,17 +124,37 @@ def test_bound_adds_to_the_magnitude():
     assert isolation.bounded(-3e-5j, 1e-5) == pytest.approx(4e-5)
 
 
-def test_bound_adds_to_the_trimmed_value_alone():
+def test_bound_is_taken_off_the_zero_code_value_and_added_to_the_trimmed_one():
     gain, hit = isolation.trim_figures(1e-4, 1e-6, bound=1e-5)
-    assert gain == pytest.approx(20 * math.log10(1e-4 / 1.1e-5))
+    assert gain == pytest.approx(20 * math.log10(9e-5 / 1.1e-5))
     assert hit == 1
     assert isolation.trim_figures(1e-4, 1e-6, bound=3e-5)[1] == 0
 
 
+def test_bound_on_both_sides_in_the_review_case():
+    # zero-code 2.07e-5 and trimmed 1.9e-6 of the LO with a 3e-6 bound: 12.5 dB on one side, 11.2 dB on both
+    gain, hit = isolation.trim_figures(2.07e-5, 1.9e-6, bound=3e-6)
+    assert gain == pytest.approx(11.16, abs=0.01)
+    assert hit == 0
+
+
 def test_a_bound_as_large_as_the_residue_leaves_no_gain():
     gain, hit = isolation.trim_figures(2e-5, 1e-7, bound=2e-5)
-    assert gain == pytest.approx(20 * math.log10(2e-5 / 2.01e-5))
+    assert gain == -math.inf
     assert hit == 0
+    gain, hit = isolation.trim_figures(1e-5, 1e-7, bound=2e-5)
+    assert gain == -math.inf
+    assert hit == 0
+
+
+def test_bounded_zero_is_never_negative():
+    assert isolation.bounded_zero(-3e-5j, 1e-5) == pytest.approx(2e-5)
+    assert isolation.bounded_zero(1e-5, 2e-5) == 0.0
+
+
+def test_a_gain_that_is_none_is_said_so():
+    assert isolation.gain_text(12.345) == "12.35 dB"
+    assert "none" in isolation.gain_text(-math.inf)
 
 
 def test_every_corner_has_a_positive_bound():

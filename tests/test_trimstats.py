@@ -55,13 +55,70 @@ def test_sample_header_without_a_seed_fails():
         trimstats.sample_header("* tt\n.param MC_MM_SWITCH=0\n", 3)
 
 
+SEARCH = ("trim_code = -3\nerror_bound = 2.000e-05\niso_zero_db = -77.125\niso_trim_db = -93.5\n"
+          "residue_re = -1.25e-04\nresidue_im = 3e-05\ntrimmed_re = 1.0e-06\ntrimmed_im = -2e-06\n")
+
+
 def test_read_figures():
-    figures = trimstats.read_figures("trim_code = -3\nerror_bound = 2.000e-05\niso_zero_db = -77.125\n"
-                                     "iso_trim_db = -93.5\nresidue_re = -1.25e-04\nresidue_im = 3e-05\n")
-    assert figures["iso_zero_db"] == pytest.approx(-77.125)
+    figures = trimstats.read_figures(SEARCH)
+    assert figures["trim_code"] == -3
     assert figures["error_bound"] == pytest.approx(2e-5)
-    assert figures["iso_trim_db"] == pytest.approx(-93.5)
     assert figures["residue_re"] == pytest.approx(-1.25e-4)
+    assert figures["trimmed_im"] == pytest.approx(-2e-6)
+
+
+@pytest.mark.parametrize("name", trimstats.SEARCH_FIGURES)
+def test_a_search_output_without_a_figure_fails(name):
+    text = "\n".join(line for line in SEARCH.splitlines() if not line.startswith(name + " "))
+    with pytest.raises(ValueError, match=f"{name} missing from the search output"):
+        trimstats.read_figures(text)
+
+
+def test_a_garbled_search_output_fails():
+    with pytest.raises(ValueError, match="trimmed_re missing"):
+        trimstats.read_figures(SEARCH.replace("trimmed_re = 1.0e-06", "trimmed_re = 1.0e-06j"))
+    with pytest.raises(ValueError, match="missing"):
+        trimstats.read_figures("sample 1: timestep too small\n")
+
+
+def test_trim_rows_of_a_known_case_in_both_orders():
+    # 1e-4 trimmed to 1e-6 with a 1e-5 bound gains 20 log(9e-5 / 1.1e-5) = 18.26 dB, and 3e-5 trimmed
+    # to 2e-6 gains 20 log(2e-5 / 1.2e-5) = 4.44 dB
+    zero, trimmed = [1e-4, 3e-5, 1e-4], [1e-6, 2e-6, 1e-6]
+    share, median = trimstats.trim_rows(zero, trimmed, 1e-5)
+    assert share == pytest.approx(2 / 3)
+    assert median == pytest.approx(20 * math.log10(9e-5 / 1.1e-5))
+    share, median = trimstats.trim_rows(zero[::-1], trimmed[::-1], 1e-5)
+    assert share == pytest.approx(2 / 3)
+    assert median == pytest.approx(20 * math.log10(9e-5 / 1.1e-5))
+
+
+def test_trim_rows_take_medians_and_not_the_median_gain():
+    # medians 5e-5 at code zero and 5e-6 after trim: 20 dB, while the samples gain 0, 20 and 40 dB
+    zero, trimmed = [1e-4, 5e-5, 1e-5], [1e-6, 5e-6, 1e-5]
+    share, median = trimstats.trim_rows(zero, trimmed, 0.0)
+    assert median == pytest.approx(20.0)
+    assert share == pytest.approx(2 / 3)
+
+
+def test_a_bound_larger_than_the_zero_code_value_shows_no_gain():
+    zero, trimmed = [1e-4, 2e-6, 8e-5], [1e-6, 1e-7, 2e-6]
+    share, median = trimstats.trim_rows(zero, trimmed, 5e-6)
+    assert share == pytest.approx(2 / 3)
+    assert median == pytest.approx(20 * math.log10(7.5e-5 / 6e-6))
+    gain, hit = trimstats.isolation.trim_figures(2e-6, 1e-7, 5e-6)
+    assert gain == -math.inf and hit == 0
+
+
+def test_trim_rows_refuse_unpaired_values_and_a_bad_bound():
+    with pytest.raises(ValueError):
+        trimstats.trim_rows([1e-4], [1e-6, 1e-6], 1e-6)
+    with pytest.raises(ValueError):
+        trimstats.trim_rows([], [], 1e-6)
+    with pytest.raises(ValueError, match="bound"):
+        trimstats.trim_rows([1e-4], [1e-6], math.nan)
+    with pytest.raises(ValueError, match="bound"):
+        trimstats.trim_rows([1e-4], [1e-6], -1e-6)
 
 
 def test_read_figures_of_a_zero_code_run():
@@ -70,7 +127,7 @@ def test_read_figures_of_a_zero_code_run():
     assert figures["residue_im"] == 0.0
 
 
-@pytest.mark.parametrize("text", ["", "iso_zero_db = -77\n", "iso_zero_db = -77\niso_trim_db = n/a\n"])
+@pytest.mark.parametrize("text", ["", "trim_code = -7\n", "trim_code = -7\nerror_bound = n/a\n"])
 def test_missing_or_garbled_figures_fail(text):
     with pytest.raises(ValueError, match="missing"):
         trimstats.read_figures(text)
