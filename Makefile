@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG = signoff/fatmixer.toml
 
-.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets stress crossings converged model held logic flow twotone plots
+.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets stress crossings converged bound model held logic flow twotone plots
 
 all: ctrl
 
@@ -38,26 +38,35 @@ trimsets: ctrl annotate
 stress: ctrl annotate
 	signoff sim $(CONFIG) stress --corner ff --out build/stress
 
-# the isolation procedure at converged settings: every sample at tt and the three largest residues at
-# ss and ff, with the testbench's error against it and the convergence check on three samples at tt;
-# the two runs share the cores, six workers at tt and two at each of ss and ff
+# the trim rows on the transistors: the search and the held code of the 11 samples and the mismatch-free
+# circuit at tt with 96-period fits at 64 ns, checked on three samples against 240-period fits at 128 ns
+# and against the ground moved
+WORKERS ?= 8
+
 converged: ctrl annotate
-	TRIM_WORKERS=6 signoff sim $(CONFIG) converged --corner tt --out build/converged/tt & typical=$$!; \
-	TRIM_WORKERS=2 signoff sim $(CONFIG) converged --corner ss,ff --out build/converged/edges; edges=$$?; \
+	TRIM_WORKERS=$(WORKERS) signoff sim $(CONFIG) converged --corner tt --samples 0 --out build/converged/trim
+
+# the testbench's error bound: the isolation procedure at the reference's settings beside the testbench's,
+# every sample at tt and the three largest residues at ss and ff; six workers at tt and two at ss and ff
+bound: ctrl annotate
+	TRIM_WORKERS=6 signoff sim $(CONFIG) bound --corner tt --out build/bound/tt & typical=$$!; \
+	TRIM_WORKERS=2 signoff sim $(CONFIG) bound --corner ss,ff --out build/bound/edges; edges=$$?; \
 	wait $$typical && exit $$edges
 
 # two-tone intermodulation of the whole circuit at two tone levels, one corner after another
 twotone: ctrl annotate
 	TWOTONE_WORKERS=2 signoff sim -j 1 $(CONFIG) twotone --corner tt,ss,ff --out build/twotone
 
-# the datasheet's plots, from a sign-off folder and the trimpath and held runs at tt; the runs' names
+# the datasheet's plots, from a sign-off folder and the converged, trimpath and held runs at tt; the runs' names
 # go into each plot's footnote, so they have no defaults
 PLOTS_SIGNOFF ?= build/signoff/fatmixer
+CONVERGED_DIR ?= build/converged/trim
 TRIMPATH_DIR ?= build/trimpath_tt
 HELD_DIR ?= build/held/terms
 
 plots:
 	$(PYTHON) scripts/plots.py --signoff $(PLOTS_SIGNOFF) --run $(PLOTS_RUN) \
+		--converged $(CONVERGED_DIR) --converged-run $(CONVERGED_RUN) \
 		--trimpath $(TRIMPATH_DIR) --trimpath-run $(TRIMPATH_RUN) --held $(HELD_DIR) --held-run $(HELD_RUN)
 
 logic: ctrl

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""The isolation testbench's whole procedure at converged settings, beside the testbench's own settings."""
+"""The trim rows on the transistors with long converged fits, and the testbench's error against a converged reference."""
 
+import dataclasses
+import math
 import os
 import pathlib
 import re
+import statistics
 import subprocess
 import sys
+import threading
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -106,7 +110,7 @@ def run(folder, header, options):
     return done.stdout
 
 
-def main():
+def bound_main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     seeds, workers = trimstats.settings(os.environ)
@@ -224,6 +228,187 @@ def main():
         for failure in failures:
             print(f"failed: {failure}", file=sys.stderr)
         raise RuntimeError(f"{len(failures)} run(s) failed")
+
+
+# the trim rows on the transistors: the search steered at the reference's settings, every compared value
+# at that one precision, then the zero and kept codes again with a 96-period fit at a 64 ns stop
+STEER = "reference"
+LONG = "long"
+
+# the largest, a median and the smallest zero-code residue of signoff's 11 samples at tt (run AA)
+CHECKED = (11, 4, 5)
+CHECK_SETTINGS = ("longest", "long_ground")
+
+
+@dataclasses.dataclass
+class Sample:
+    search: object
+    zero: complex
+    trimmed: complex
+    held: list
+
+
+class Runs:
+    """Single feedthrough runs, each an isolation process of its own on a shared pool of workers."""
+
+    def __init__(self, folder, headers, workers):
+        self.folder = folder
+        self.headers = headers
+        self.pool = ThreadPoolExecutor(workers)
+        self.jobs = {}
+        self.lock = threading.Lock()
+
+    def submit(self, seed, settings, code, point):
+        key = (seed, settings, code, point)
+        with self.lock:
+            if key not in self.jobs:
+                self.jobs[key] = self.pool.submit(self._run, *key)
+            return self.jobs[key]
+
+    def value(self, seed, settings, code, point):
+        return self.submit(seed, settings, code, point).result()[0]
+
+    def _run(self, seed, settings, code, point):
+        label = f"{sample_name(seed)}_{settings}_{code:+d}_{point[0]:g}_{point[1]:g}"
+        text = run(self.folder / label, self.headers[seed],
+                   ["--measure", str(code), f"{point[0]:g}", f"{point[1]:g}", settings])
+        figures = parse(text)
+        key = (settings, code, point)
+        if key not in figures["phasors"]:
+            raise ValueError(f"{label}: no phasor in the isolation output")
+        value, cpu = figures["phasors"][key], figures["cpu"][key]
+        print(f"run {sample_name(seed)} {settings} {code:+d} {point[0]:g} {point[1]:g} "
+              f"{value.real:.6e} {value.imag:.6e} {cpu:.1f}", flush=True)
+        return value, cpu
+
+    def cpu(self):
+        return sum(job.result()[1] for job in self.jobs.values() if job.done() and not job.exception())
+
+
+def sample_name(seed):
+    return f"sample_{seed:06d}" if seed else "nominal"
+
+
+def trim_sample(runs, seed):
+    """The production search at the reference's settings, its zero and kept codes again with the long fit,
+    and the kept code held at the four extremes; the mismatch-free circuit is held with the long fit too."""
+    point = isolation.TRIM_POINT
+    runs.submit(seed, LONG, 0, point)
+    for code in (0, trim.FULL_SCALE, -trim.FULL_SCALE):
+        runs.submit(seed, STEER, code, point)
+    zero, plus, minus = (runs.value(seed, STEER, code, point) for code in (0, trim.FULL_SCALE, -trim.FULL_SCALE))
+    for code in trim.neighbours(zero, plus, minus)[1]:
+        runs.submit(seed, STEER, code, point)
+    result = trim.search(lambda code: runs.value(seed, STEER, code, point))
+    runs.submit(seed, LONG, result.code, point)
+    holding = LONG if seed == 0 else STEER
+    for held in isolation.EXTREMES:
+        runs.submit(seed, holding, result.code, held)
+    if seed in CHECKED:
+        for settings in CHECK_SETTINGS:
+            runs.submit(seed, settings, result.code, point)
+    trimmed = runs.value(seed, LONG, result.code, point)
+    held = [(point, trimmed)] + [(held, runs.value(seed, holding, result.code, held)) for held in isolation.EXTREMES]
+    return Sample(result, runs.value(seed, LONG, 0, point), trimmed, held)
+
+
+def convergence(runs, kept):
+    """Differences of the long fit from the longest fit and from the moved ground, at the zero and kept codes."""
+    differences = []
+    for seed in CHECKED:
+        for code in sorted({0, kept[seed]}):
+            value = runs.value(seed, LONG, code, isolation.TRIM_POINT)
+            for settings in CHECK_SETTINGS:
+                other = runs.value(seed, settings, code, isolation.TRIM_POINT)
+                differences.append((seed, code, settings, value, abs(other - value)))
+    return differences
+
+
+def trim_rows_main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if os.environ.get("SIGNOFF_CORNER") != "tt":
+        raise ValueError("the trim rows are taken at tt alone")
+    seeds, workers = trimstats.settings(os.environ)
+    missing = [seed for seed in CHECKED if seed not in seeds]
+    if missing:
+        raise ValueError(f"the convergence check needs samples {', '.join(map(str, missing))}")
+    headers = {seed: trimstats.sample_header(header, seed) for seed in seeds}
+    headers[0] = header
+
+    # the checks of the zero code go first, because the 128 ns runs are the longest
+    runs = Runs(folder, headers, workers)
+    for seed in CHECKED:
+        for settings in CHECK_SETTINGS:
+            runs.submit(seed, settings, 0, isolation.TRIM_POINT)
+    results, failures = {}, []
+    with ThreadPoolExecutor(len(seeds) + 1) as samples:
+        jobs = {seed: samples.submit(trim_sample, runs, seed) for seed in CHECKED + tuple(
+            seed for seed in [*seeds, 0] if seed not in CHECKED)}
+        for seed, job in jobs.items():
+            try:
+                results[seed] = job.result()
+            except (RuntimeError, ValueError) as error:
+                failures.append(f"{sample_name(seed)}: {error}")
+    differences = []
+    try:
+        if all(seed in results for seed in CHECKED):
+            differences = convergence(runs, {seed: results[seed].search.code for seed in CHECKED})
+    except (RuntimeError, ValueError) as error:
+        failures.append(f"convergence check: {error}")
+    runs.pool.shutdown()
+
+    # convergence: the largest difference is the bound of every figure below
+    for seed, code, settings, value, difference in differences:
+        print(f"{sample_name(seed)} code {code:+d}: long fit {abs(value):.4e} at "
+              f"{math.degrees(math.atan2(value.imag, value.real)):.1f} deg, {settings} differs by {difference:.2e}")
+    bound = max((item[4] for item in differences), default=math.nan)
+    print(f"trim_bound = {bound:.3e}")
+
+    # samples, each gain with the bound on both sides
+    for seed in [*seeds, 0]:
+        if seed not in results:
+            continue
+        sample = results[seed]
+        gain = isolation.trim_figures(sample.zero, sample.trimmed, bound)[0] if math.isfinite(bound) else math.nan
+        steered = dict(sample.search.measured)
+        print(f"{sample_name(seed)} search: zero {abs(steered[0]):.3e}, code {sample.search.code:+d}, "
+              f"trimmed {abs(sample.search.value):.3e}, predicted {sample.search.predicted:+.2f}")
+        print(f"{sample_name(seed)}: zero {abs(sample.zero):.3e} ({trim.iso_db(sample.zero):.2f} dB), "
+              f"code {sample.search.code:+d}, trimmed {abs(sample.trimmed):.3e} ({trim.iso_db(sample.trimmed):.2f} dB), "
+              f"gain {trim.iso_db(sample.zero) - trim.iso_db(sample.trimmed):.2f} dB, "
+              f"with the bound {isolation.gain_text(gain)}; "
+              "held " + ", ".join(f"{trim.iso_db(value):.2f}" for _, value in sample.held[1:]) + " dB")
+
+    # figures
+    if all(seed in results for seed in seeds) and math.isfinite(bound):
+        zero = [results[seed].zero for seed in seeds]
+        trimmed = [results[seed].trimmed for seed in seeds]
+        share, median = trimstats.trim_rows(zero, trimmed, bound)
+        print(f"trim_hit_share = {share:.4f}")
+        print(f"trim_median_gain_db = {median:.3f}")
+        share, median = trimstats.trim_rows(zero, trimmed, 0.0)
+        print(f"trim_hit_share_unbounded = {share:.4f}")
+        print(f"trim_median_gain_unbounded_db = {median:.3f}")
+        held = [value for seed in seeds for _, value in results[seed].held]
+        print(f"iso_db = {trim.iso_db(max(abs(value) for value in held)):.3f}")
+    if 0 in results:
+        held = [value for _, value in results[0].held]
+        print(f"iso_floor_db = {trim.iso_db(max(abs(value) for value in held)):.3f}")
+        if math.isfinite(bound):
+            print(f"iso_floor_bounded_db = {trim.iso_db(max(isolation.bounded(value, bound) for value in held)):.3f}")
+    print(f"cpu_minutes = {runs.cpu() / 60:.1f}")
+    if failures:
+        for failure in failures:
+            print(f"failed: {failure}", file=sys.stderr)
+        raise RuntimeError(f"{len(failures)} sample(s) failed")
+
+
+def main():
+    if "--bound" in sys.argv[1:]:
+        bound_main()
+    else:
+        trim_rows_main()
 
 
 if __name__ == "__main__":

@@ -214,6 +214,22 @@ def _round(value):
     return int(math.copysign(math.floor(abs(value) + 0.5), value))
 
 
+def neighbours(zero, plus, minus, full_scale=FULL_SCALE):
+    """Predicted real code from the linear null on each side, and the codes that the search measures next."""
+    plus_magnitude, plus_residue = _side_null(zero, plus, full_scale)
+    minus_magnitude, minus_residue = _side_null(zero, minus, full_scale)
+    if minus_residue < plus_residue:
+        predicted = -minus_magnitude
+    else:
+        predicted = plus_magnitude
+    centre = _round(predicted)
+    candidates = []
+    for code in (centre, centre - 1, centre + 1):
+        if -full_scale <= code <= full_scale and code not in candidates:
+            candidates.append(code)
+    return predicted, candidates
+
+
 def search(measure, full_scale=FULL_SCALE):
     """Trim search. measure(signed_code) returns the complex feedthrough."""
     full_scale = _integer(full_scale, "full scale")
@@ -236,20 +252,8 @@ def search(measure, full_scale=FULL_SCALE):
     plus = take(full_scale)
     minus = take(-full_scale)
 
-    # linear null on each side
-    plus_magnitude, plus_residue = _side_null(zero, plus, full_scale)
-    minus_magnitude, minus_residue = _side_null(zero, minus, full_scale)
-    if minus_residue < plus_residue:
-        predicted = -minus_magnitude
-    else:
-        predicted = plus_magnitude
-    centre = _round(predicted)
-
     # neighbour check
-    candidates = []
-    for code in (centre, centre - 1, centre + 1):
-        if -full_scale <= code <= full_scale and code not in candidates:
-            candidates.append(code)
+    predicted, candidates = neighbours(zero, plus, minus, full_scale)
     for code in candidates:
         take(code)
     best = min(candidates, key=lambda code: abs(values[code]))

@@ -99,3 +99,79 @@ def test_largest_needs_enough_samples():
 def test_for_check_takes_largest_median_and_smallest():
     residues = {seed: -80.0 - seed for seed in range(1, 12)}
     assert converged.for_check(residues) == [1, 6, 11]
+
+
+class FakeRuns:
+    """Feedthrough against code and point of a made-up sample, with every submitted run recorded."""
+
+    def __init__(self, residue, step, drift=0.0):
+        self.residue, self.step, self.drift = residue, step, drift
+        self.submitted = []
+
+    def submit(self, seed, settings, code, point):
+        self.submitted.append((seed, settings, code, point))
+
+    def value(self, seed, settings, code, point):
+        self.submit(seed, settings, code, point)
+        moved = self.drift * (point != converged.isolation.TRIM_POINT)
+        return self.residue + code * self.step + moved
+
+
+def test_trim_sample_keeps_the_production_search_code_at_one_precision():
+    runs = FakeRuns(residue=-6.2e-5 + 3e-6j, step=1.7e-5)
+    sample = converged.trim_sample(runs, 7)
+    expected = converged.trim.search(lambda code: -6.2e-5 + 3e-6j + code * 1.7e-5)
+    assert sample.search.code == expected.code == 4
+    steering = {code for _, settings, code, point in runs.submitted if settings == "reference"
+                and point == converged.isolation.TRIM_POINT}
+    assert steering == {0, 15, -15, 3, 4, 5}
+    assert {code for _, settings, code, _ in runs.submitted if settings == "long"} == {0, 4}
+
+
+def test_trim_sample_takes_zero_and_trimmed_from_the_long_fit():
+    class Fits(FakeRuns):
+        def value(self, seed, settings, code, point):
+            self.submit(seed, settings, code, point)
+            return super().value(seed, settings, code, point) + (1e-6 if settings == "long" else 0.0)
+
+    sample = converged.trim_sample(Fits(residue=-6.2e-5, step=1.7e-5), 7)
+    assert sample.zero == pytest.approx(-6.2e-5 + 1e-6)
+    assert sample.trimmed == pytest.approx(-6.2e-5 + 4 * 1.7e-5 + 1e-6)
+    assert sample.held[0] == (converged.isolation.TRIM_POINT, sample.trimmed)
+    assert [point for point, _ in sample.held[1:]] == converged.isolation.EXTREMES
+
+
+def test_trim_sample_of_the_other_sign():
+    runs = FakeRuns(residue=4.1e-5, step=1.7e-5)
+    assert converged.trim_sample(runs, 7).search.code == -2
+
+
+def test_a_checked_sample_gets_its_kept_code_checked():
+    runs = FakeRuns(residue=-6.2e-5, step=1.7e-5)
+    sample = converged.trim_sample(runs, converged.CHECKED[0])
+    checks = {(settings, code) for _, settings, code, _ in runs.submitted if settings in converged.CHECK_SETTINGS}
+    assert checks == {(settings, sample.search.code) for settings in converged.CHECK_SETTINGS}
+
+
+def test_held_values_are_those_of_the_kept_code_and_the_floor_is_held_with_the_long_fit():
+    runs = FakeRuns(residue=-6.2e-5, step=1.7e-5, drift=1e-5)
+    sample = converged.trim_sample(runs, 7)
+    assert [value for _, value in sample.held[1:]] == pytest.approx([sample.search.value + 1e-5] * 4)
+    held = {settings for _, settings, _, point in runs.submitted if point != converged.isolation.TRIM_POINT}
+    assert held == {"reference"}
+    runs = FakeRuns(residue=3e-6, step=1.7e-5)
+    converged.trim_sample(runs, 0)
+    held = {settings for _, settings, _, point in runs.submitted if point != converged.isolation.TRIM_POINT}
+    assert held == {"long"}
+
+
+def test_the_bound_is_the_largest_check_difference():
+    class Checked(FakeRuns):
+        def value(self, seed, settings, code, point):
+            offsets = {"long": 0.0, "longest": 1e-6 * seed, "long_ground": -2e-6 if code else 5e-7}
+            return self.residue + code * self.step + offsets[settings]
+
+    runs = Checked(residue=-6.2e-5, step=1.7e-5)
+    differences = converged.convergence(runs, {seed: 4 for seed in converged.CHECKED})
+    assert len(differences) == 2 * 2 * len(converged.CHECKED)
+    assert max(item[4] for item in differences) == pytest.approx(1e-6 * max(converged.CHECKED))
