@@ -7,7 +7,8 @@ corrected for each, and the last column names the testbench or run that now cove
 R12 come from the first review. Finding S1 comes from a second reading of the plan and the
 specification. Findings F1 to F7 come from a review of the first transistor-level cut, and each of them
 was measured on that circuit. Findings F8 to F11 come from a review of the signed-off drawn core, and
-were measured on its extraction.
+were measured on its extraction. Findings F12 to F18 come from a review of the trim rows as CI judged
+them with the converged reference of run AA, and were measured on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +217,63 @@ were measured on its extraction.
        between -30 and -20 dBm, which holds at tt, ss and ff (-3.0, -4.7 and -1.7 dBm).
      - ``make twotone`` (run AG) beside the model's IIP3 (run AC), tests/test_twotone.py (a flat floor
        is rejected)
+   * - F12
+     - CI added the isolation testbench's error bound at tt (4.9e-5 of the LO) to every trimmed value.
+       The median zero-code residue is 6e-5, so no sample could show 12 dB, and CI read trim_gain 0
+       and trim_median -0.5 dB where the converged reference gave 1.0 and 19.5 dB.
+     - serious
+     - The transistors' figures of both trim rows come from ``make converged``, resolved to a measured
+       bound of 2.62e-6 of the LO: 0.82 and 15.97 dB with the bound on both sides. CI keeps its
+       testbench, and both rows stand in signoff/pending with those figures until a model of each
+       sample holds them in CI.
+     - run AL (``make converged``), signoff/pending
+   * - F13
+     - With the converged reference's own error (6.6e-6 of the LO in run AA) as the bound, trim_gain
+       reads 0.45. A 24-period fit at a 32 ns stop is good to about 5e-6 and cannot show the row.
+     - serious
+     - The zero and kept codes are measured again with a 96-period fit at a 64 ns stop, and the fit is
+       checked on samples 11, 4 and 5 at both codes against a 240-period fit at 128 ns and against
+       the same fit with the macro's ground at -1.23 V. The largest difference, 2.62e-6, is the bound.
+     - run AL, tests/test_converged.py
+   * - F14
+     - A converged search of the 11 samples costs 103 to 123 CPU minutes even with the code stepped
+       inside one transient, because a step of 2.5e-4 of the LO needs about 3.5 ns to settle, so CI
+       would reach 217 to 246 CPU minutes, past 120 minutes on a 2-core machine.
+     - serious
+     - CI keeps the isolation and trimstats testbenches at their own settings. The converged figures
+       are a make target whose results and CPU time are recorded in the README.
+     - CPU time of each testbench in run AM, the 1826 CPU minutes of run AL
+   * - F15
+     - The bound was added to the trimmed value only. Sample 5 (2.07e-5 at code zero, 1.9e-6 trimmed
+       in run AA) gains 12.5 dB with a 3e-6 bound on the trimmed side and 11.2 dB with it taken off
+       the zero-code value too.
+     - serious
+     - Every bounded gain is 20 log((abs(z) - b) / (abs(t) + b)). Where the bound is as large as the
+       zero-code value, the sample shows no gain. The isolation testbench's trim_hit, the trimstats
+       testbench's trim_hit_share and trim_median_gain_db and the converged figures all take it so.
+     - tests/test_isolation.py (the case above), tests/test_trimstats.py (a known case in both
+       orders, a bound larger than the zero-code value, missing and garbled search output)
+   * - F16
+     - A search steered at the testbench's tolerances moves the kept code by up to about six codes,
+       and trim.search keeps its values of codes 0 and +-15, so a cheap kept value can beat
+       neighbours measured at converged settings.
+     - serious
+     - Every value that one search compares is taken at one precision. ``make converged`` steers the
+       whole search at the reference's settings and then measures the zero and kept codes again with
+       the long fit. The isolation testbench's search runs at its own settings throughout.
+     - tests/test_converged.py (every steering run at the reference's settings), run AL
+   * - F17
+     - signoff stops with SIGNOFF ERROR while the project's own trim_median row and the locked one
+       share a name.
+     - minor
+     - The project's own row was taken out in the commit that copied the lock with both trim rows.
+     - ``signoff validate`` and run AM
+   * - F18
+     - The iso row holds the code that the isolation testbench's search keeps, while the trim rows
+       credited another search's code (F8's sample: -7 held, -12 credited).
+     - minor
+     - ``make converged`` holds the code that its own search keeps, so its trim rows and its held
+       values refer to one code. In CI the isolation and trimstats testbenches run the same search at
+       the same settings on the same samples. Each figure in the README and the datasheet names the
+       search whose code it holds.
+     - run AL, README (Results)

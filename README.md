@@ -62,7 +62,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | X | `bash .ci/run` on a fresh clone as in run T, after the tail became a net of fm_core; every figure of run T again, 15.6 minutes on 8 cores and 86 CPU minutes. The same run on 55d9149 failed, because the powerdown testbench still named the tail by its old extracted name | adc3a7b |
 | Y | single isolation runs of the zero code at the trim point on signoff's samples 11, 9 and 5 at tt, at the testbench's settings and at a dozen tighter or finer ones (doc/trim.md, Converged reference) | 96561b2 |
 | Z | the same three samples run for 128 ns at the testbench's and at the reference's settings, the phasor fitted over every 24-period window and over the last 96 and 240 periods | 96561b2 |
-| AA | `make converged`: the whole isolation procedure at the reference's settings on the 11 samples and the mismatch-free circuit at tt and the three largest residues at ss and ff, each run repeated at the testbench's settings, with the tighter check and three cheaper arrangements on three samples at tt; samples 1 and 5 at tt stopped with 'timestep too small' while their decks still set the tolerances by an option line after each reset and held VSS on a 0 V source, and were rerun with the tolerances in the deck; samples 1, 7, 8, 9 and 10 and the mismatch-free circuit at tt and sample 3 at ff ran the same search and held points with each run in a process of its own; the figures are taken from each sample's log with converged.py's parse and testbench_error; 1250 CPU minutes in the finished runs, about three hours on 8 cores | db8f5b8 to 9b95bc8, the same circuits |
+| AA | `make converged` as it then was, now `make bound`: the whole isolation procedure at the reference's settings on the 11 samples and the mismatch-free circuit at tt and the three largest residues at ss and ff, each run repeated at the testbench's settings, with the tighter check and three cheaper arrangements on three samples at tt; samples 1 and 5 at tt stopped with 'timestep too small' while their decks still set the tolerances by an option line after each reset and held VSS on a 0 V source, and were rerun with the tolerances in the deck; samples 1, 7, 8, 9 and 10 and the mismatch-free circuit at tt and sample 3 at ff ran the same search and held points with each run in a process of its own; the figures are taken from each sample's log with converged.py's parse and testbench_error; 1250 CPU minutes in the finished runs, about three hours on 8 cores | db8f5b8 to 9b95bc8, the same circuits |
 | AB | `bash .ci/run` on a fresh clone, with an empty HOME and environment, no standard input and a read-only copy of shared/ beside it, with the error bounds of run AA in the isolation testbench and the conversion gain at 12 supply and temperature points | 9b95bc8 |
 | AC | `make model` at tt, ss and ff: the model's block runs, its figures and the transistors' conversion gain | the working tree that became 8bab86f |
 | AD | `make held`: the model's feedthrough terms at the trim point and the four extremes at tt, ss and ff, and three samples at tt trimmed at the testbench's settings and measured at the converged settings at code zero and the held code at the five points | the working tree that became 8bab86f |
@@ -73,6 +73,8 @@ Every figure below names the run that made it and whether it comes from the extr
 | AI | `bash .ci/run` on a fresh clone, with an empty HOME and environment, no standard input and a read-only copy of shared/ beside it, with the model, logic and flow testbenches and the decoder fault; other simulations of this list ran beside it | 38451f0 |
 | AJ | `bash .ci/run` on a fresh clone as in run AI, with the planted circuit fault of the model (the VLO replica's drop resistor at half its length) | 31fa08e |
 | AK | `bash .ci/run` on a fresh clone as in run AI, after the plot tests' records became hand-written text files | b99f5bc |
+| AL | `make converged`: the trim search at the reference's settings on signoff's 11 samples and the mismatch-free circuit at tt, their zero and kept codes again with 96-period fits at a 64 ns stop, the kept code held at the four extremes, and the long fits checked against 240-period fits at 128 ns and against VSS at -1.23 V on samples 11, 4 and 5, seven workers | 4a4d823 |
+| AM | `bash .ci/run` on a fresh clone as in run AI, with both trim rows read from the trimstats testbench and every trim gain bounded on both sides | 4a4d823 |
 
 In runs AJ and AK, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 15 of 18 rows met, and its three planted faults are caught (the model fault by model_agreement at every corner, 2.17 to 2.63 dB). The open rows are trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the converged reference meets (run AA). Every figure that run AB gave is the same in runs AI, AJ and AK.
 
@@ -114,16 +116,16 @@ Headroom and power from the convert testbench in run T (minimum over the last 10
 
 The extraction costs about 0.8 dB of gain at ff against the schematic, which gave 7.81 dB before the termination was changed (doc/design_notes.md, Conversion gain at ff).
 
-The isolation testbench that CI runs (reltol 1e-4 with the default chgtol) carries up to 4.9e-5 of the LO of numerical error against a converged reference, as large as the residues it trims, so its trimmed and held values are judged with that error added (doc/trim.md, Converged reference). The reference runs the same procedure at reltol 1e-6, vntol 1e-9 and chgtol 1e-18 (`make converged`, run AA). Its figures decide whether the circuit meets the isolation rows. CI's figures, with the bound, are what CI can show.
+The isolation testbench that CI runs (reltol 1e-4 with the default chgtol) carries up to 4.9e-5 of the LO of numerical error against a converged reference, as large as the residues it trims, so its trimmed and held values are judged with that error added, and each trim gain with it taken off the zero-code value and added to the trimmed one (doc/trim.md, Error bound). The reference runs the same procedure at reltol 1e-6, vntol 1e-9 and chgtol 1e-18 (`make bound`, run AA). The trim rows on the transistors come from `make converged` (run AL): the search at the reference's settings on signoff's 11 samples at tt, their zero and kept codes again with 96-period fits at a 64 ns stop, the kept code held at the four extremes, and the bound of those fits measured on three samples (2.62e-6 of the LO) and taken on both sides of every gain (doc/trim.md, Trim rows on the transistors). Each figure holds the code that its own search keeps: CI's the isolation testbench's search at its settings, run AL's its search at the reference's settings. CI's figures, with the bound, are what CI can show.
 
-| Row | Limit | Reference, run AA (E) | CI with the bound, run AB (E) | Status in CI |
-|---|---|---|---|---|
-| iso, worst held value | at most -75 dB | -92.4 dB at tt, -92.7 dB at ss, -90.6 dB at ff | -80.1 dB at tt, -85.5 dB at ss, -78.0 dB at ff | met |
-| trim_gain, share gaining 12 dB | at least 0.5 | 1.0 (11 of 11, 13.5 to 32.9 dB) | 0 | pending |
-| trim_median, median gain | at least 12 dB | 19.5 dB | -0.5 dB | pending |
-| iso_floor, mismatch-free circuit | at most -100 dB | -104.8 dB (1.98 V, -40 C) | -94.6 dB | pending |
+| Row | Limit | Transistors, run AL (E) | Reference, run AA (E) | CI with the bound, run AM (E) | Status in CI |
+|---|---|---|---|---|---|
+| iso, worst held value | at most -75 dB | -92.4 dB at tt (sample 10, 1.62 V, -40 C) | -92.4 dB at tt, -92.7 dB at ss, -90.6 dB at ff | CI_ISO | met |
+| trim_gain, share gaining 12 dB | at least 0.5 | 0.82 (9 of 11) with b = 2.62e-6 on both sides, 0.91 without | 1.0 (11 of 11, 13.5 to 32.9 dB), without a bound | CI_SHARE | pending |
+| trim_median, median gain | at least 12 dB | 15.97 dB with b on both sides, 19.27 dB without | 19.5 dB, without a bound | CI_MEDIAN | pending |
+| iso_floor, mismatch-free circuit | at most -100 dB | -105.2 dB (1.62 V, -40 C), -101.8 dB with b added | -104.8 dB (1.98 V, -40 C) | CI_FLOOR | pending |
 
-Run AA takes the 11 samples at tt and the three largest residues of the 11 at ss and at ff. At tt the zero-code isolation has a median of -84.4 dB and the trimmed one -103.9 dB, at ss -82.7 and -101.6 dB, and at ff -80.6 and -103.2 dB. The testbench's largest error against it is 4.87e-5 of the LO at tt, 2.25e-5 at ss and 3.76e-5 at ff, and 1.06e-5 on the mismatch-free circuit, which CI adds to every trimmed and held value (bounds 4.9e-5, 2.3e-5, 3.8e-5 and 1.1e-5). No cheaper arrangement came within 3e-6 of the reference in three attempts. The reference itself agrees with tolerances ten times tighter within 2e-6 at code zero on three samples and within 6.6e-6 at the trimmed and held values checked, and within 6.6e-6 with a stop four times longer, so it is good to about 7e-6 against an aim of 3e-6. With that much added to every trimmed value, trim_gain would read 0.45 and trim_median 13.3 dB (pending item reference-convergence).
+Run AA takes the 11 samples at tt and the three largest residues of the 11 at ss and at ff. At tt the zero-code isolation has a median of -84.4 dB and the trimmed one -103.9 dB, at ss -82.7 and -101.6 dB, and at ff -80.6 and -103.2 dB. The testbench's largest error against it is 4.87e-5 of the LO at tt, 2.25e-5 at ss and 3.76e-5 at ff, and 1.06e-5 on the mismatch-free circuit, which CI takes as its bounds (4.9e-5, 2.3e-5, 3.8e-5 and 1.1e-5). No cheaper arrangement came within 3e-6 of the reference in three attempts. The reference itself, with 24-period fits at a 32 ns stop, is good to about 7e-6 of the LO, too coarse for the trim rows, which is why run AL measures the zero and kept codes with the longer fits. Run AL's medians at tt are -84.37 dB at code zero and -103.64 dB after trim, and 9 of its 11 samples gain 12 dB with the bound (samples 5 and 7, the two smallest residues, do not). It took 1826 CPU minutes, 4 hours 24 minutes on seven workers.
 
 Over the 11 samples of run AA at tt the zero-code residue is -84.3 dB rms along its principal axis and 0.046 of that across it, and the axis lies within 0.7 degree of the full-scale injection, which meets the aims of 0.08 and 2 degrees that run Q, at the testbench's tolerances, missed (0.156 and 4.4 degrees over 96 samples). Full scale is 2.99 sigma at tt, 3.39 at ss and 2.44 to 2.71 at ff (run R, at the testbench's tolerances). Over random sets of 11 of run Q's 96 samples, 91.6 % reach a median gain of 12 dB (aim 95 %), a figure that the search at the reference's settings has not been run to confirm. A residue of 3.5 sigma at ff, trimmed and held, reads -73.9 dB at 1.98 V and -40 C on the positive side at the testbench's tolerances (run L), which misses the limit, because the bank's steps follow the on-resistance of its switches over supply and temperature (doc/design_notes.md, A 3.5 sigma residue at ff). Both stand in signoff/pending.
 
@@ -159,7 +161,7 @@ make convert
 make test
 ```
 
-`make convert` runs `signoff sim signoff/fatmixer.toml convert --corner tt`, and `make test` runs `python3 -m pytest -q -p no:cacheprovider tests`. `make isolation`, `make powerdown`, `make wakeup`, `make trimpath` and `make bank` run the other testbenches at one corner (`CORNER=ss` or `CORNER=ff` selects another), after `make annotate` has drawn and extracted the core. `make core` signs off the drawn core, `make residue` runs the sensitivity testbench on the schematic, `make trimsets` runs the trim search on 96 samples at tt, `make sigma` the zero-code residue of the same samples alone, `make stress` two samples scaled at ff to a residue of 3.5 sigma, `make converged` the isolation procedure at converged settings beside the testbench's, and `make crossings` the short testbenches at the crossings of sweeps/crossings.toml. `make model` runs the model testbench at one corner, `make held` the held-trim comparison, `make twotone` the two-tone check at the three corners, `make logic` and `make flow` the decoder's testbench and its flow, and `make plots` the datasheet's plots from a sign-off folder and the trimpath and held runs. `make ctrl` regenerates circuits/fm_ctrl.spice from the RTL, and `make gmid` regenerates the gm/ID tables in doc/gmid.
+`make convert` runs `signoff sim signoff/fatmixer.toml convert --corner tt`, and `make test` runs `python3 -m pytest -q -p no:cacheprovider tests`. `make isolation`, `make powerdown`, `make wakeup`, `make trimpath` and `make bank` run the other testbenches at one corner (`CORNER=ss` or `CORNER=ff` selects another), after `make annotate` has drawn and extracted the core. `make core` signs off the drawn core, `make residue` runs the sensitivity testbench on the schematic, `make trimsets` runs the trim search on 96 samples at tt, `make sigma` the zero-code residue of the same samples alone, `make stress` two samples scaled at ff to a residue of 3.5 sigma, `make converged` the trim rows on the transistors with long converged fits, `make bound` the isolation procedure at converged settings beside the testbench's, and `make crossings` the short testbenches at the crossings of sweeps/crossings.toml. `make model` runs the model testbench at one corner, `make held` the held-trim comparison, `make twotone` the two-tone check at the three corners, `make logic` and `make flow` the decoder's testbench and its flow, and `make plots` the datasheet's plots from a sign-off folder and the converged, trimpath and held runs. `make ctrl` regenerates circuits/fm_ctrl.spice from the RTL, and `make gmid` regenerates the gm/ID tables in doc/gmid.
 
 ## Sign-off
 
@@ -180,7 +182,8 @@ The tools are ngspice 45 with libngspice (the isolation testbenches hold one ses
 | wakeup | PD released at 100 ns, 10 MHz IF envelope over 1.4 us with a 20 ps step | 3 corners | 292 to 335 s |
 | trimpath | injected phasor of the trim pairs against code, mismatch-free, at 1.8 V and 27 C | by hand (`make trimpath`) | about 1.5 minutes |
 | stress | two samples scaled at ff to a residue of 3.5 sigma, trimmed and held | by hand (`make stress`) | about 2 minutes |
-| converged | the isolation procedure at the reference's settings, each run repeated at the testbench's; the tighter and longer checks and three cheaper arrangements on three samples at tt | by hand (`make converged`), every sample at tt, the three largest residues at ss and ff | about 50 CPU minutes a sample, 25 a check run (run AA) |
+| converged | the trim search at the reference's settings, the zero and kept codes again with a 96-period fit at a 64 ns stop, the kept code held at the four extremes, and the convergence check of the long fit on samples 11, 4 and 5 | by hand (`make converged`), every sample and the mismatch-free circuit at tt | 1826 CPU minutes, about 115 a sample and 333 for the check, 4.4 hours on seven workers (run AL) |
+| bound | the isolation procedure at the reference's settings, each run repeated at the testbench's; the tighter and longer checks and three cheaper arrangements on three samples at tt | by hand (`make bound`), every sample at tt, the three largest residues at ss and ff | about 50 CPU minutes a sample, 25 a check run (run AA) |
 | bank | the four T networks alone in an AC analysis at 2.41 GHz, every signed code, 200 mismatch draws on two processes | by hand (`make bank`) | about 1 minute |
 | residue | the zero-code residue for one sigma of each mismatch source, on the schematic | by hand (`make residue`) | 23 minutes, 45 CPU minutes (run before the 8 ps step) |
 | model | the model's block runs (AC, DC, .noise and one transient of the quad), its figures, then the transistors' own conversion transient | 3 corners, and the planted fault | about 3.5 CPU minutes a corner (run AC) |

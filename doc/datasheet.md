@@ -69,19 +69,20 @@ The typical conversion gain is that of the transistors at tt, 1.8 V and 27 C in 
 
 ## LO-to-IF isolation
 
-Isolation is the differential LO fundamental at the IF pins over that at the LO pins, with RF off. Before trim it is set by the pair's mismatch, which the quad switches at the LO rate. After trim the code found at 1.8 V and 27 C is held, and the figure is taken at the corner's own supply and temperature and at the four extremes of 1.62 and 1.98 V and -40 and 85 C. The isolation figure is a residue near 1e-4 of the LO on IF nodes at 1.2 V, so the simulator's tolerances decide it. The figures below come from a converged reference of the whole trim procedure (reltol 1e-6, vntol 1e-9, chgtol 1e-18, `make converged`, run AA), with the figures of the CI testbench beside them, to which that testbench's measured numerical error is added (4.9e-5 of the LO at tt, 2.3e-5 at ss, 3.8e-5 at ff).
+Isolation is the differential LO fundamental at the IF pins over that at the LO pins, with RF off. Before trim it is set by the pair's mismatch, which the quad switches at the LO rate. After trim the code found at 1.8 V and 27 C is held, and the figure is taken at the corner's own supply and temperature and at the four extremes of 1.62 and 1.98 V and -40 and 85 C. The isolation figure is a residue near 1e-4 of the LO on IF nodes at 1.2 V, so the simulator's tolerances decide it. The figures at tt come from the extracted core with long converged fits (`make converged`, run AL): each sample is trimmed by the production procedure at reltol 1e-6, vntol 1e-9 and chgtol 1e-18, its zero and kept codes are measured again with a 96-period fit at a 64 ns stop, good to 2.62e-6 of the LO, and the kept code is held. Every trim gain takes that bound off the zero-code value and adds it to the trimmed one. The figures at ss and ff come from the converged reference of run AA, with 24-period fits at a 32 ns stop, good to about 7e-6. The CI testbench's held values, to which its measured error is added (4.9e-5 of the LO at tt, 2.3e-5 at ss, 3.8e-5 at ff), are given beside them. Figures before trim are at code zero, and figures after trim hold the code that the same run's search keeps.
 
 | Figure | tt | ss | ff | Mark | Run |
 |---|---|---|---|---|---|
-| Before trim, median of the mismatch samples (code zero, 1.8 V, 27 C) | -84.4 dB | -82.7 dB | -80.6 dB | E | AA |
+| Before trim, median of the mismatch samples (code zero, 1.8 V, 27 C) | -84.4 dB | -82.7 dB | -80.6 dB | E | AL, AA |
 | Before trim, sigma along the residue's axis (96 samples, testbench's tolerances) | -81.5 dB | | | E | Q |
-| After trim at 1.8 V and 27 C, median | -103.9 dB | -101.6 dB | -103.2 dB | E | AA |
-| After trim, held, worst over the five supply and temperature points | -92.4 dB | -92.7 dB | -90.6 dB | E | AA |
-| After trim, held, worst, CI testbench with its error bound | -80.1 dB | -85.5 dB | -78.0 dB | E | AB |
-| Mismatch-free circuit after trim, held, worst | -104.8 dB | | | E | AA |
-| Median gain of the trim (trim_median) | 19.5 dB | | | E | AA |
+| After trim at 1.8 V and 27 C, median | -103.6 dB | -101.6 dB | -103.2 dB | E | AL, AA |
+| After trim, held, worst over the five supply and temperature points | -92.4 dB | -92.7 dB | -90.6 dB | E | AL, AA |
+| After trim, held, worst, CI testbench with its error bound | CI_TT | CI_SS | CI_FF | E | AM |
+| Median gain of the trim, bound on both sides (trim_median) | 16.0 dB | | | E | AL |
+| Samples gaining 12 dB, bound on both sides (trim_gain) | 9 of 11 | | | E | AL |
+| Mismatch-free circuit after trim, held, worst | -105.2 dB | | | E | AL |
 
-The reference took the 11 samples of signoff's mismatch run at tt and the three with the largest residue at ss and at ff. In CI, with the error bound added, the trim gain (trim_median, trim_gain) and the mismatch-free floor cannot be shown and stand open (README, Results).
+At tt the median gain is 19.3 dB without the bound. The reference of run AA took the 11 samples of signoff's mismatch run at tt and the three with the largest residue at ss and at ff. In CI, with the error bound of its testbench, the trim gain (trim_median, trim_gain) and the mismatch-free floor cannot be shown and stand open (README, Results).
 
 ## Trim
 

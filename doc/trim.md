@@ -112,7 +112,7 @@ The error is larger at ff. At 1.8 V and 27 C the full-scale injection of the mis
 
 ## Converged reference
 
-The isolation testbench runs at reltol 1e-4 with the default chgtol, where a mismatch sample's residue carries 1e-5 to 6e-5 of the LO of numerical error. That is as large as the trimmed figures that the iso, trim_gain and trim_median rows judge, so the testbench alone cannot tell whether the trim works. `make converged` (benches/converged.py) runs the testbench's whole procedure, the search at the trim point and the code held at the corner and at the four extremes, at settings that converge: reltol 1e-6, vntol 1e-9, abstol 1e-12 and chgtol 1e-18, Gear integration, an 8 ps maximum step and a 32 ns stop, with the phasor fitted over the last 24 LO periods as in the testbench. It takes the 11 samples that signoff draws at tt and the mismatch-free circuit, and at ss and ff the three samples whose zero-code residue is largest. On every sample it repeats each run of the procedure with the testbench's settings, which measures the testbench's error against the reference on the same samples and codes.
+The isolation testbench runs at reltol 1e-4 with the default chgtol, where a mismatch sample's residue carries 1e-5 to 6e-5 of the LO of numerical error. That is as large as the trimmed figures that the iso, trim_gain and trim_median rows judge, so the testbench alone cannot tell whether the trim works. `make bound` (benches/converged.py with --bound, run as `make converged` before the trim rows took that name) runs the testbench's whole procedure, the search at the trim point and the code held at the corner and at the four extremes, at settings that converge: reltol 1e-6, vntol 1e-9, abstol 1e-12 and chgtol 1e-18, Gear integration, an 8 ps maximum step and a 32 ns stop, with the phasor fitted over the last 24 LO periods as in the testbench. It takes the 11 samples that signoff draws at tt and the mismatch-free circuit, and at ss and ff the three samples whose zero-code residue is largest. On every sample it repeats each run of the procedure with the testbench's settings, which measures the testbench's error against the reference on the same samples and codes.
 
 ### Settings
 
@@ -151,7 +151,7 @@ Run AA then checked the reference on three samples at tt, chosen by their zero-c
 | 5 | code +1, trimmed | 1.9e-6 | 2.6e-6 | not run |
 | 5 | code +1 at 1.62 V and 85 C, worst held | 6.6e-6 | 3.2e-6 | not run |
 
-Four of the six runs with tighter tolerances and two of the three with the longer stop agree within the aim of 3e-6, and the others differ by 3.2e-6 to 6.6e-6, about the scatter of a 24-period window at these settings (run Z), so the reference is good to about 7e-6 of the LO and not to the aim. The longer stop was run at code zero only, and the tighter check of sample 4's trimmed and worst held values and of sample 11's worst held value was stopped unfinished, for their CPU time of 25 minutes a run. A reference with a 96-period fit at a 64 ns stop would meet the aim on run Z's samples at twice the cost, and has not been run. With 6.6e-6 added to every trimmed value of run AA at tt, 5 of the 11 samples would still gain 12 dB and the median gain would be 13.3 dB, and every held value would stay below -88.8 dB, so the iso and trim_median verdicts of the reference hold within its own error, while its trim_gain verdict does not (pending item reference-convergence).
+Four of the six runs with tighter tolerances and two of the three with the longer stop agree within the aim of 3e-6, and the others differ by 3.2e-6 to 6.6e-6, about the scatter of a 24-period window at these settings (run Z), so the reference is good to about 7e-6 of the LO and not to the aim. The longer stop was run at code zero only, and the tighter check of sample 4's trimmed and worst held values and of sample 11's worst held value was stopped unfinished, for their CPU time of 25 minutes a run. With 6.6e-6 taken on both sides of every gain of run AA at tt, fewer than half of the 11 samples would gain 12 dB, so the trim_gain verdict of the 24-period reference does not hold within its own error. The trim rows therefore rest on longer fits (Trim rows on the transistors, below).
 
 ### The testbench against the reference
 
@@ -168,7 +168,7 @@ None comes within the aim of 3e-6. Moving the macro's ground to the IF common mo
 
 ### Error bound
 
-CI keeps the testbench. Every trimmed and held value that the isolation testbench prints is the magnitude of the measured feedthrough plus the testbench's largest error against the reference at that corner over the zero-code, trimmed and held runs of run AA (isolation.py, ERROR_BOUND; the full-scale codes, which only steer the search, are left out): 4.9e-5 of the LO at tt, 2.3e-5 at ss and 3.8e-5 at ff, rounded up from 4.87e-5, 2.25e-5 and 3.76e-5. The trim gain is taken against the trimmed value with the bound added, and the trimstats testbench takes the median gain the same way. A corner that the reference did not run, such as the crossings, takes the largest of the three. The mismatch-free circuit has its own bound, 1.1e-5 (1.06e-5 measured, at its neighbouring codes; 4.1e-6 at code zero), because its symmetry cancels most of the error.
+CI keeps the testbench. Every trimmed and held value that the isolation testbench prints is the magnitude of the measured feedthrough plus the testbench's largest error against the reference at that corner over the zero-code, trimmed and held runs of run AA (isolation.py, ERROR_BOUND; the full-scale codes, which only steer the search, are left out): 4.9e-5 of the LO at tt, 2.3e-5 at ss and 3.8e-5 at ff, rounded up from 4.87e-5, 2.25e-5 and 3.76e-5. A trim gain is taken with the bound on both sides, 20 log((|z| - b) / (|t| + b)) for a zero-code value z, a trimmed value t and a bound b, because either value may be off by b. Where the bound is as large as the zero-code value, that value may be nothing and the sample shows no gain. The trimstats testbench takes trim_hit_share and the median gain the same way, from the bounded zero-code and trimmed values of every sample. A corner that the reference did not run, such as the crossings, takes the largest of the three. The mismatch-free circuit has its own bound, 1.1e-5 (1.06e-5 measured, at its neighbouring codes; 4.1e-6 at code zero), because its symmetry cancels most of the error.
 
 ### Figures
 
@@ -186,6 +186,48 @@ Run AA, at the reference's settings, over the samples named above:
 | Testbench's largest error, full-scale codes | 8.5e-5 | 8.3e-5 | 9.1e-5 |
 
 Every row that the isolation figures decide is met at the reference's settings, with more than 15 dB of margin on the iso row. The gains run from 13.5 to 32.9 dB at tt. The 11 zero-code residues at tt have an rms of 6.1e-5 of the LO (-84.3 dB) along their principal axis, which lies at -172.5 degrees, and 0.046 of that across it. The full-scale injection of the mismatch-free circuit lies at -172.3 degrees (code +15) and -173.2 degrees (code -15), so the residue's axis is within 0.7 degree of the trim axis, and the single-axis trim reaches nearly all of it. Run U's 32 samples at the earlier tight settings gave 0.053 and about 1 degree.
+
+### Trim rows on the transistors
+
+`make converged` (benches/converged.py, run AL) gives both trim rows on the extracted core at tt, over the 11 samples that signoff draws (seeds 1 to 11), and the mismatch-free circuit's held values for iso_floor. Each sample is trimmed by the production search with every run at the reference's settings (a 24-period fit at a 32 ns stop), so that every value that the search compares has one precision. Its zero and kept codes are then measured again with a 96-period fit at a 64 ns stop, and the kept code is held at the four supply and temperature extremes at the reference's settings. The mismatch-free circuit is held with the long fit too, because its values lie near the bound. The held values and the trim rows refer to the code that this one search keeps.
+
+The long fit was checked on samples 11, 4 and 5 (the largest, a median and the smallest residue) at their zero and kept codes, against a 240-period fit at a 128 ns stop and against the same 96-period fit with the macro's VSS at -1.23 V. The differences, in units of the LO:
+
+| Sample | Code | Long fit | 128 ns, 240 periods | VSS at -1.23 V |
+|---|---|---|---|---|
+| 11 | 0 | 1.053e-4 at -172.0 deg | 1.54e-6 | 1.53e-6 |
+| 11 | -6, kept | 2.05e-6 at -167.9 deg | 0.99e-6 | 2.05e-6 |
+| 4 | 0 | 7.14e-5 at -177.2 deg | 1.47e-6 | 1.42e-6 |
+| 4 | -4, kept | 6.76e-6 at 104.1 deg | 0.98e-6 | 0.24e-6 |
+| 5 | 0 | 1.92e-5 at 4.5 deg | 0.96e-6 | 2.35e-6 |
+| 5 | +1, kept | 2.86e-6 at -53.4 deg | 1.40e-6 | 2.62e-6 |
+
+The largest difference, 2.62e-6, is the bound b of the figures below, against an aim of 2e-6. Every gain takes it on both sides (Error bound). Without the bound the same runs give 0.91 and 19.3 dB.
+
+| Sample | Zero code | Kept code | Trimmed | Gain | Gain with b | Worst held (reference's settings) |
+|---|---|---|---|---|---|---|
+| 1 | -83.22 dB | -4 | -120.53 dB | 37.32 dB | 25.41 dB | -100.31 dB |
+| 2 | -84.37 dB | -4 | -101.11 dB | 16.74 dB | 14.09 dB | -95.89 dB |
+| 3 | -83.69 dB | +4 | -107.70 dB | 24.01 dB | 19.38 dB | -96.87 dB |
+| 4 | -82.93 dB | -4 | -103.40 dB | 20.47 dB | 17.30 dB | -97.72 dB |
+| 5 | -94.35 dB | +1 | -110.86 dB | 16.51 dB | 9.58 dB | -103.65 dB |
+| 6 | -86.89 dB | +3 | -103.64 dB | 16.74 dB | 13.31 dB | -97.25 dB |
+| 7 | -91.88 dB | -1 | -103.32 dB | 11.44 dB | 7.67 dB | -103.09 dB |
+| 8 | -84.49 dB | -4 | -101.60 dB | 17.11 dB | 14.34 dB | -93.65 dB |
+| 9 | -87.04 dB | -3 | -105.28 dB | 18.24 dB | 14.30 dB | -101.94 dB |
+| 10 | -83.10 dB | +4 | -103.51 dB | 20.40 dB | 17.19 dB | -92.36 dB |
+| 11 | -79.55 dB | -6 | -113.76 dB | 34.20 dB | 26.83 dB | -92.45 dB |
+
+| Row | Limit | Run AL (E) |
+|---|---|---|
+| trim_gain, share of samples gaining 12 dB with b | at least 0.5 | 0.82 (9 of 11) |
+| trim_median, median gain with b | at least 12 dB | 15.97 dB (zero-code median -84.37 dB, trimmed median -103.64 dB, before b) |
+| iso, worst held value of the 11 samples | at most -75 dB | -92.36 dB (sample 10, 1.62 V, -40 C) |
+| iso_floor, mismatch-free circuit, worst held value | at most -100 dB | -105.17 dB (1.62 V, -40 C), -101.79 dB with b added |
+
+Both trim rows are met on the transistors with the bound on both sides. Samples 5 and 7 miss 12 dB with the bound, because their zero-code residues (1.9e-5 and 2.5e-5) are the two smallest, near one LSB (1.69e-5), and sample 7 misses without it too. Its search kept code -1, which read 3.5e-6 with the 24-period fit and reads 6.8e-6 with the long one, so the search's own precision (about 5e-6) can cost a small residue its gain. The held values come from 24-period fits, good to about 5e-6, which is 17 dB under the iso row's limit at the worst held value. The mismatch-free circuit reads 1.9e-6 at code zero, below the bound, so its trim shows no gain, and the search kept code 0.
+
+Run AL took 1826 CPU minutes (30.4 CPU hours), 4 hours 24 minutes on seven workers of an 8-core machine. With seven runs sharing it, a 32 ns run took 8.5 CPU minutes on average, a 64 ns run 19 and a 128 ns run 34, so a sample costs about 115 CPU minutes (ten 32 ns runs and two 64 ns runs), the mismatch-free circuit about 140 and the check 333.
 
 ## Procedure
 
