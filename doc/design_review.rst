@@ -179,14 +179,16 @@ them with the converged reference of run AA, and were measured on the extracted 
        same code read about -84 dB and the search picked -12, and trim_gain read 0.64, 0.27 or 0.45
        by the settings alone.
      - serious
-     - ``make converged`` runs the whole procedure at reltol 1e-6, vntol 1e-9 and chgtol 1e-18 on
-       every sample at tt and the three largest residues at ss and ff, checked against tolerances ten
-       times tighter and a stop four times longer on three samples (good to about 7e-6 of the LO
-       against an aim of 3e-6, pending item). No cheaper arrangement came within 3e-6 of it in
-       three attempts, so CI keeps its testbench and adds the testbench's measured error at the
-       corner to every trimmed and held value, the trimmed value of the trim gain included. A test holds
-       the testbench's tolerances to the validated ones.
-     - run AA (``make converged``), run AB (CI with the bound), tests/test_isolation.py
+     - ``make bound`` (named ``make converged`` until F13) runs the whole procedure at reltol 1e-6,
+       vntol 1e-9 and chgtol 1e-18 on every sample at tt and the three largest residues at ss and
+       ff, checked against tolerances ten times tighter and a stop four times longer on three
+       samples (good to about 7e-6 of the LO against an aim of 3e-6; the trim rows now rest on the
+       longer fits of F13). No cheaper arrangement came within 3e-6 of it in three attempts, so CI
+       keeps its testbench and adds the testbench's measured error at the corner to every trimmed
+       and held value, and takes it on both sides of every trim gain (F15). A test holds the
+       testbench's tolerances to the validated ones.
+     - run AA (``make bound``, then named ``make converged``), run AB (CI with the bound),
+       tests/test_isolation.py
    * - F9
      - With the code held, the residue of one sample at tt rose by 28 % at 1.62 V and -40 C while the
        injection stayed, so about 0.28 of the residue returned there (near -86 dB for that sample),

@@ -73,18 +73,18 @@ Every figure below names the run that made it and whether it comes from the extr
 | AI | `bash .ci/run` on a fresh clone, with an empty HOME and environment, no standard input and a read-only copy of shared/ beside it, with the model, logic and flow testbenches and the decoder fault; other simulations of this list ran beside it | 38451f0 |
 | AJ | `bash .ci/run` on a fresh clone as in run AI, with the planted circuit fault of the model (the VLO replica's drop resistor at half its length) | 31fa08e |
 | AK | `bash .ci/run` on a fresh clone as in run AI, after the plot tests' records became hand-written text files | b99f5bc |
-| AL | `make converged`: the trim search at the reference's settings on signoff's 11 samples and the mismatch-free circuit at tt, their zero and kept codes again with 96-period fits at a 64 ns stop, the kept code held at the four extremes, and the long fits checked against 240-period fits at 128 ns and against VSS at -1.23 V on samples 11, 4 and 5, seven workers | 4a4d823 |
-| AM | `bash .ci/run` on a fresh clone as in run AI, with both trim rows read from the trimstats testbench and every trim gain bounded on both sides | 4a4d823 |
+| AL | `make converged`: the trim search at the reference's settings on signoff's 11 samples and the mismatch-free circuit at tt, their zero and kept codes again with 96-period fits at a 64 ns stop, the kept code held at the four extremes, and the long fits checked against 240-period fits at 128 ns and against VSS at -1.23 V on samples 11, 4 and 5, seven workers; its run folder was not kept | 4a4d823 |
+| AM | `bash .ci/run` on a fresh clone as in run AI, with both trim rows read from the trimstats testbench and every trim gain bounded on both sides, while run AN's seven workers shared the 8 cores; the CPU time of each testbench sampled from /proc by scripts/cputime.py | e9575c9 (the circuits and code of 4a4d823) |
 
-In runs AJ and AK, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 15 of 18 rows met, and its three planted faults are caught (the model fault by model_agreement at every corner, 2.17 to 2.63 dB). The open rows are trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the converged reference meets (run AA). Every figure that run AB gave is the same in runs AI, AJ and AK.
+In runs AJ, AK and AM, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 15 of 18 rows met, and its three planted faults are caught (the model fault by model_agreement at every corner, 2.17 to 2.63 dB). The open rows are trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the transistors meet with long converged fits (run AL). Every figure that run AB gave is the same in runs AI, AJ, AK and AM, except the two trim rows, which run AM takes with the bound on both sides of every gain.
 
 | Row | Limit | Figure | Where | From | Run | Status |
 |---|---|---|---|---|---|---|
 | Conversion gain (cg) | at least 6 dB | 6.68 dB, worst of 12 supply and temperature points at each corner | ff, 1.62 V, 85 C | E | AB | met |
 | Isolation, trimmed at 1.8 V and 27 C and held (iso) | at most -75 dB | -78.0 dB, worst of 165 held values with the testbench's error bound added; -90.6 dB at the reference's settings (run AA) | ff, sample 1 | E | AB | met |
-| Samples gaining 12 dB by trim (trim_gain) | at least 0.5 | 0 with the bound added to the trimmed values; 1.0 at the reference's settings (run AA) | tt | E | AB | pending |
-| Median isolation at code zero less median after trim (trim_median) | at least 12 dB | -0.5 dB with the bound; 19.5 dB at the reference's settings (run AA) | tt | E | AB | pending |
-| Isolation of the mismatch-free circuit (iso_floor) | at most -100 dB | -94.6 dB with the bound; -104.8 dB at the reference's settings (run AA) | tt, held at 1.98 V and -40 C | E | AB | pending |
+| Samples gaining 12 dB by trim (trim_gain) | at least 0.5 | 0 with the testbench's bound on both sides; 0.82 (9 of 11) on the transistors with long fits and their bound on both sides (run AL) | tt | E | AM | pending |
+| Median isolation at code zero less median after trim (trim_median) | at least 12 dB | -23.35 dB with the testbench's bound on both sides; 15.97 dB on the transistors with long fits and their bound on both sides (run AL) | tt | E | AM | pending |
+| Isolation of the mismatch-free circuit (iso_floor) | at most -100 dB | -94.6 dB with the testbench's bound; -105.2 dB on the transistors with long fits, -101.8 dB with their bound added (run AL) | tt, held at 1.98 V and -40 C (run AL: 1.62 V, -40 C) | E | AM | pending |
 | Two-tone IIP3 (iip3) | at least -10 dBm | -3.6 dBm, worst of tt, ss and ff; the two-tone transient of the transistors gives -4.7 dBm at ss (run AG, E) | ss | M | AC | met |
 | Supply power (power) | at most 5 mW | 2.69 mW | tt | E | AB | met |
 | Power-down current with the LO applied (pd_current) | at most 2 uA | 0.012 uA | ff, 85 C, 1.98 V | E | AB | met |
@@ -120,10 +120,10 @@ The isolation testbench that CI runs (reltol 1e-4 with the default chgtol) carri
 
 | Row | Limit | Transistors, run AL (E) | Reference, run AA (E) | CI with the bound, run AM (E) | Status in CI |
 |---|---|---|---|---|---|
-| iso, worst held value | at most -75 dB | -92.4 dB at tt (sample 10, 1.62 V, -40 C) | -92.4 dB at tt, -92.7 dB at ss, -90.6 dB at ff | CI_ISO | met |
-| trim_gain, share gaining 12 dB | at least 0.5 | 0.82 (9 of 11) with b = 2.62e-6 on both sides, 0.91 without | 1.0 (11 of 11, 13.5 to 32.9 dB), without a bound | CI_SHARE | pending |
-| trim_median, median gain | at least 12 dB | 15.97 dB with b on both sides, 19.27 dB without | 19.5 dB, without a bound | CI_MEDIAN | pending |
-| iso_floor, mismatch-free circuit | at most -100 dB | -105.2 dB (1.62 V, -40 C), -101.8 dB with b added | -104.8 dB (1.98 V, -40 C) | CI_FLOOR | pending |
+| iso, worst held value | at most -75 dB | -92.4 dB at tt (sample 10, 1.62 V, -40 C) | -92.4 dB at tt, -92.7 dB at ss, -90.6 dB at ff | -80.1 dB at tt, -85.5 dB at ss, -78.0 dB at ff | met |
+| trim_gain, share gaining 12 dB | at least 0.5 | 0.82 (9 of 11) with b = 2.62e-6 on both sides, 0.91 without | 1.0 (11 of 11, 13.5 to 32.9 dB), without a bound | 0 | pending |
+| trim_median, median gain | at least 12 dB | 15.97 dB with b on both sides, 19.27 dB without | 19.5 dB, without a bound | -23.35 dB | pending |
+| iso_floor, mismatch-free circuit | at most -100 dB | -105.2 dB (1.62 V, -40 C), -101.8 dB with b added | -104.8 dB (1.98 V, -40 C) | -94.6 dB | pending |
 
 Run AA takes the 11 samples at tt and the three largest residues of the 11 at ss and at ff. At tt the zero-code isolation has a median of -84.4 dB and the trimmed one -103.9 dB, at ss -82.7 and -101.6 dB, and at ff -80.6 and -103.2 dB. The testbench's largest error against it is 4.87e-5 of the LO at tt, 2.25e-5 at ss and 3.76e-5 at ff, and 1.06e-5 on the mismatch-free circuit, which CI takes as its bounds (4.9e-5, 2.3e-5, 3.8e-5 and 1.1e-5). No cheaper arrangement came within 3e-6 of the reference in three attempts. The reference itself, with 24-period fits at a 32 ns stop, is good to about 7e-6 of the LO, too coarse for the trim rows, which is why run AL measures the zero and kept codes with the longer fits. Run AL's medians at tt are -84.37 dB at code zero and -103.64 dB after trim, and 9 of its 11 samples gain 12 dB with the bound (samples 5 and 7, the two smallest residues, do not). It took 1826 CPU minutes, 4 hours 24 minutes on seven workers.
 
@@ -173,26 +173,26 @@ The tools are ngspice 45 with libngspice (the isolation testbenches hold one ses
 
 ## Testbenches
 
-| Testbench | What it does | Runs | Time of one run in run T |
-|---|---|---|---|
-| convert | RF at -30 dBm available and LO at 0 dBm for 200 ns, single-bin DFT over the last 10 MHz period; also supply power and the headroom of tail, pair and quad | 3 corners, codes 0, 15 and 31 | 66 to 139 s |
-| isolation | RF off, trim search at 1.8 V and 27 C, then the held code at the corner and at the four supply and temperature extremes, 32 ns runs with an 8 ps step in one ngspice session, each phasor fitted over the last 24 LO periods; every trimmed and held value with the testbench's error bound at the corner added | 11 samples at each corner, and the mismatch-free circuit at tt | 52 to 89 s |
-| trimstats | the trim search of the same 11 samples at tt, one process a core, for the median gain; with TRIM_SAMPLES it also gives the residue's axes and the gain over random sets | once at tt | 115 s on 8 cores |
-| powerdown | PD high for 300 ns from starts at VSS and at VDD, with the LO applied and absent, IBIAS fed through a pfet mirror | 3 corners, and the planted fault | 112 to 122 s |
-| wakeup | PD released at 100 ns, 10 MHz IF envelope over 1.4 us with a 20 ps step | 3 corners | 292 to 335 s |
-| trimpath | injected phasor of the trim pairs against code, mismatch-free, at 1.8 V and 27 C | by hand (`make trimpath`) | about 1.5 minutes |
-| stress | two samples scaled at ff to a residue of 3.5 sigma, trimmed and held | by hand (`make stress`) | about 2 minutes |
-| converged | the trim search at the reference's settings, the zero and kept codes again with a 96-period fit at a 64 ns stop, the kept code held at the four extremes, and the convergence check of the long fit on samples 11, 4 and 5 | by hand (`make converged`), every sample and the mismatch-free circuit at tt | 1826 CPU minutes, about 115 a sample and 333 for the check, 4.4 hours on seven workers (run AL) |
-| bound | the isolation procedure at the reference's settings, each run repeated at the testbench's; the tighter and longer checks and three cheaper arrangements on three samples at tt | by hand (`make bound`), every sample at tt, the three largest residues at ss and ff | about 50 CPU minutes a sample, 25 a check run (run AA) |
-| bank | the four T networks alone in an AC analysis at 2.41 GHz, every signed code, 200 mismatch draws on two processes | by hand (`make bank`) | about 1 minute |
-| residue | the zero-code residue for one sigma of each mismatch source, on the schematic | by hand (`make residue`) | 23 minutes, 45 CPU minutes (run before the 8 ps step) |
-| model | the model's block runs (AC, DC, .noise and one transient of the quad), its figures, then the transistors' own conversion transient | 3 corners, and the planted fault | about 3.5 CPU minutes a corner (run AC) |
-| logic | the decoder's self-checking testbench over the 64 combinations of PD and TRIM, on the RTL and on the synthesised netlist, and the reset test, in Icarus | once | 1 s |
-| flow | the kit's stock OpenROAD flow (sky130hd) on the synthesised decoder, timed at its slow and fast corners with a 5 % derate | once | 44 s |
-| twotone | two tones at 2.400 and 2.390 GHz at -30 and -20 dBm, IM3 at 30 MHz, at reltol 1e-5, vntol 1e-8 and chgtol 1e-18 | by hand (`make twotone`) | 4 to 8 CPU minutes a level |
-| held | the model's feedthrough terms at the trim point and the four extremes, and on a sample the prediction beside the isolation testbench at the converged settings | by hand (`make held`) | about 1 minute a point for the terms, 40 minutes a sample |
+| Testbench | What it does | Runs | Time of one run in run T | CPU minutes in CI, run AM |
+|---|---|---|---|---|
+| convert | RF at -30 dBm available and LO at 0 dBm for 200 ns, single-bin DFT over the last 10 MHz period; also supply power and the headroom of tail, pair and quad | 3 corners, codes 0, 15 and 31 | 66 to 139 s | 39.3 |
+| isolation | RF off, trim search at 1.8 V and 27 C, then the held code at the corner and at the four supply and temperature extremes, 32 ns runs with an 8 ps step in one ngspice session, each phasor fitted over the last 24 LO periods; every trimmed and held value with the testbench's error bound at the corner added | 11 samples at each corner, and the mismatch-free circuit at tt | 52 to 89 s | 52.9 |
+| trimstats | the trim search of the same 11 samples at tt, one process a core, for the median gain; with TRIM_SAMPLES it also gives the residue's axes and the gain over random sets | once at tt | 115 s on 8 cores | 10.2 |
+| powerdown | PD high for 300 ns from starts at VSS and at VDD, with the LO applied and absent, IBIAS fed through a pfet mirror | 3 corners, and the planted fault | 112 to 122 s | 7.7, and 8.4 for the planted fault |
+| wakeup | PD released at 100 ns, 10 MHz IF envelope over 1.4 us with a 20 ps step | 3 corners | 292 to 335 s | 24.4 |
+| trimpath | injected phasor of the trim pairs against code, mismatch-free, at 1.8 V and 27 C | by hand (`make trimpath`) | about 1.5 minutes | not in CI |
+| stress | two samples scaled at ff to a residue of 3.5 sigma, trimmed and held | by hand (`make stress`) | about 2 minutes | not in CI |
+| converged | the trim search at the reference's settings, the zero and kept codes again with a 96-period fit at a 64 ns stop, the kept code held at the four extremes, and the convergence check of the long fit on samples 11, 4 and 5 | by hand (`make converged`), every sample and the mismatch-free circuit at tt | 1826 CPU minutes, about 115 a sample and 333 for the check, 4.4 hours on seven workers (run AL) | not in CI |
+| bound | the isolation procedure at the reference's settings, each run repeated at the testbench's; the tighter and longer checks and three cheaper arrangements on three samples at tt | by hand (`make bound`), every sample at tt, the three largest residues at ss and ff | about 50 CPU minutes a sample, 25 a check run (run AA) | not in CI |
+| bank | the four T networks alone in an AC analysis at 2.41 GHz, every signed code, 200 mismatch draws on two processes | by hand (`make bank`) | about 1 minute | not in CI |
+| residue | the zero-code residue for one sigma of each mismatch source, on the schematic | by hand (`make residue`) | 23 minutes, 45 CPU minutes (run before the 8 ps step) | not in CI |
+| model | the model's block runs (AC, DC, .noise and one transient of the quad), its figures, then the transistors' own conversion transient | 3 corners, and the planted fault | about 3.5 CPU minutes a corner (run AC) | 12.9, and 12.0 for the planted fault |
+| logic | the decoder's self-checking testbench over the 64 combinations of PD and TRIM, on the RTL and on the synthesised netlist, and the reset test, in Icarus | once | 1 s | under 0.1, and under 0.1 for the planted fault |
+| flow | the kit's stock OpenROAD flow (sky130hd) on the synthesised decoder, timed at its slow and fast corners with a 5 % derate | once | 44 s | 0.5 |
+| twotone | two tones at 2.400 and 2.390 GHz at -30 and -20 dBm, IM3 at 30 MHz, at reltol 1e-5, vntol 1e-8 and chgtol 1e-18 | by hand (`make twotone`) | 4 to 8 CPU minutes a level | not in CI |
+| held | the model's feedthrough terms at the trim point and the four extremes, and on a sample the prediction beside the isolation testbench at the converged settings | by hand (`make held`) | about 1 minute a point for the terms, 40 minutes a sample | not in CI |
 
-Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run AK took 22.8 minutes on 8 cores and 123 CPU minutes, run AJ 23.4 minutes and 127 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 64 minutes. Run AI, without the model fault and with other simulations running beside it, took 24.0 minutes and 117 CPU minutes. Run AB took 18.0 minutes on 8 cores and 102 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), the 12 supply and temperature points of the cg row included, so a 2-core machine would need about 51 minutes. Run X took 15.6 minutes on 8 cores and 86 CPU minutes, run T 13.8 minutes and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
+Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run AM took 48.7 minutes and 171 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), with the seven workers of run AN sharing the 8 cores for its whole length, so a 2-core machine would need about 86 minutes. Its last column sums the user and system time of every process of each testbench over all its corners, sampled every 0.5 s from /proc by scripts/cputime.py: 168.7 of the 171 minutes, the rest being the tests, the drawing and extraction and the core's sign-off, which the sampler, started while the core was being signed off, saw only in part. The sampler loses up to 0.5 s at the end of each process, so its figures are a little low. Run AM's 171 CPU minutes are more than run AK's 123; it is not known how much of that the shared cores added, since CI was not run on an idle machine in this stop. Run AK took 22.8 minutes on 8 cores and 123 CPU minutes, run AJ 23.4 minutes and 127 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 64 minutes. Run AI, without the model fault and with other simulations running beside it, took 24.0 minutes and 117 CPU minutes. Run AB took 18.0 minutes on 8 cores and 102 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), the 12 supply and temperature points of the cg row included, so a 2-core machine would need about 51 minutes. Run X took 15.6 minutes on 8 cores and 86 CPU minutes, run T 13.8 minutes and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
 
 ## Design documents
 

@@ -77,7 +77,7 @@ Isolation is the differential LO fundamental at the IF pins over that at the LO 
 | Before trim, sigma along the residue's axis (96 samples, testbench's tolerances) | -81.5 dB | | | E | Q |
 | After trim at 1.8 V and 27 C, median | -103.6 dB | -101.6 dB | -103.2 dB | E | AL, AA |
 | After trim, held, worst over the five supply and temperature points | -92.4 dB | -92.7 dB | -90.6 dB | E | AL, AA |
-| After trim, held, worst, CI testbench with its error bound | CI_TT | CI_SS | CI_FF | E | AM |
+| After trim, held, worst, CI testbench with its error bound | -80.1 dB | -85.5 dB | -78.0 dB | E | AM |
 | Median gain of the trim, bound on both sides (trim_median) | 16.0 dB | | | E | AL |
 | Samples gaining 12 dB, bound on both sides (trim_gain) | 9 of 11 | | | E | AL |
 | Mismatch-free circuit after trim, held, worst | -105.2 dB | | | E | AL |

@@ -134,7 +134,7 @@ The prediction was compared with the isolation testbench at the converged settin
 | 3, +4 | 1.98 V, -40 C | -80.6 dB | -80.4 dB | -102.0 dB | -97.3 dB |
 | 3, +4 | 1.98 V, 85 C | -84.8 dB | -85.7 dB | -97.4 dB | -99.7 dB |
 
-At the trim point the samples read -83.1, -84.7 and -83.9 dB at code zero and -116.1, -99.7 and -103.9 dB trimmed. The code-zero residue's drift is predicted within 1.4 dB. The held values lie between -92.6 and -111.7 dB, that is under 2.4e-5 of the LO, and the largest difference between prediction and measurement is 1.0e-5, 1.45e-5 and 7.8e-6 of the LO on samples 1, 2 and 3, about twice the converged reference's own uncertainty of 7e-6 (pending item reference-convergence). The comparison therefore bounds the model's error on a held value at about 1.5e-5 of the LO (-97 dB), 22 dB under the isolation row, and cannot resolve it more finely.
+At the trim point the samples read -83.1, -84.7 and -83.9 dB at code zero and -116.1, -99.7 and -103.9 dB trimmed. The code-zero residue's drift is predicted within 1.4 dB. The held values lie between -92.6 and -111.7 dB, that is under 2.4e-5 of the LO, and the largest difference between prediction and measurement is 1.0e-5, 1.45e-5 and 7.8e-6 of the LO on samples 1, 2 and 3, about twice the uncertainty of 7e-6 of the converged reference's 24-period fits (doc/trim.md, Converged reference), which the held values of run AD carry. The comparison therefore bounds the model's error on a held value at about 1.5e-5 of the LO (-97 dB), 22 dB under the isolation row, and cannot resolve it more finely.
 
 A residue R along the injection's axis that is trimmed to nothing at the trim point returns at a point as R times the difference of its residue and injection ratios, and a residue beyond full scale leaves its untrimmed part to grow with the residue's law. With the mismatch-free floor of the converged reference (-104.8 dB) added in the worst phase, the largest residue that stays within -75 dB at the trim point and the four extremes is, in sigma of the residue at tt (8.42e-5 of the LO over 96 samples, run Q):
 
