@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import isolation
 import trimpath
 import wakeup_post
 from fatmixer import trim
@@ -121,11 +122,16 @@ def read_gain(path):
 
 # command logs
 
+# the isolation testbench's line for a sample whose bound takes the whole zero-code value: no figure
+NO_GAIN_LINE = f"trim gain with the bound: {isolation.gain_text(-math.inf)}"
+
+
 def read_figures(path):
-    """Every 'name = value' line of a testbench log, as name -> list of values."""
+    """Every 'name = value' line of a testbench log, as name -> list of values; the isolation testbench's
+    no-gain line is the one other line that it takes, and it holds no figure."""
     figures = {}
     for number, line in enumerate(read_text(path, "log").splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or line.strip() == NO_GAIN_LINE:
             continue
         name, equals, text = line.partition("=")
         try:

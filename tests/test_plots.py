@@ -89,6 +89,26 @@ def test_isolation_garbled_line_fails(tmp_path):
         plots.read_isolation(folder)
 
 
+def test_isolation_sample_that_the_bound_leaves_no_gain_is_read(tmp_path):
+    # the isolation testbench prints this line in place of trim_gain_db where its bound takes the whole
+    # zero-code value (run AM, ff sample 5)
+    folder = copied_isolation(tmp_path)
+    log = folder / "tt_sample_1" / "command.log"
+    log.write_text(log.read_text().replace(
+        "trim_gain_db = 2.700", "trim gain with the bound: none (the bound takes the whole zero-code value)"))
+    isolation = plots.read_isolation(folder)
+    assert isolation["tt"].zero == [-83.3, -79.8]
+    assert len(isolation["tt"].held) == 10
+
+
+def test_isolation_other_prose_line_fails(tmp_path):
+    folder = copied_isolation(tmp_path)
+    log = folder / "tt_sample_1" / "command.log"
+    log.write_text(log.read_text().replace("trim_gain_db = 2.700", "trim gain with the bound: 2.70 dB"))
+    with pytest.raises(plots.PlotError, match="line 6: cannot read 'trim gain with the bound: 2.70 dB'"):
+        plots.read_isolation(folder)
+
+
 def test_isolation_nan_value_fails(tmp_path):
     folder = copied_isolation(tmp_path)
     log = folder / "tt_sample_1" / "command.log"

@@ -170,6 +170,10 @@ Two details of the deck were found on the way. With reltol 1e-7, or with the tol
 
 With the isolation testbench's error bound at tt (4.9e-5 of the LO) added to every trimmed value, CI read trim_gain 0 and trim_median -0.5 dB, although the converged reference gave 1.0 and 19.5 dB. The bound was as large as the median zero-code residue (6e-5), so no sample could show a gain, and it was added to the trimmed side only, which overstated every gain that it left. The reference's own 24-period fits were good to about 7e-6, and with that much taken on both sides fewer than half of the samples gained 12 dB. The fix measures the zero and kept codes with 96-period fits at a 64 ns stop, checked against 240-period fits at 128 ns and against a moved ground, and takes the measured bound (2.62e-6) on both sides of every gain. Both rows are then met on the extracted core (0.82 and 15.97 dB, run AL), while CI, at its testbench's cost, still cannot show them. Sample 7 gains 11.4 dB even without the bound: its search, at 24-period precision, kept code -1 at 3.5e-6, which the long fit reads as 6.8e-6, so on residues near one LSB the search's own precision costs part of the gain.
 
+## The plot reader and the no-gain line
+
+Once the bound was taken on both sides of every gain, the isolation testbench printed 'trim gain with the bound: none (the bound takes the whole zero-code value)' in place of trim_gain_db for a sample whose zero-code value the bound takes whole, and scripts/plots.py, which reads every line of that log as name = value and fails on any other, stopped on run AM's ff sample 5. Its test records were typed before the line existed, so the tests passed. The reader now takes that one line, built from the testbench's own text, as a line without a figure, and still fails on any other prose line; both cases are tests of tests/test_plots.py.
+
 ## Model block runs
 
 The first cut of the model took k_sw from the quad's static steering curve under a sine of the LO's peak, 0.94 at tt, and read 10.07 dB of conversion gain against the transistors' 9.22 dB, 0.85 dB over the model_agreement limit of 0.5 dB. The static curve leaves out the current that the quad source nodes' capacitance takes at each crossing and the pair's output impedance. k_sw now comes from a transient of the quad, loads and followers fed at the quad source nodes by a known current at 2.40 GHz (0.79 to 0.80), and Gm from the pair's short-circuit current with those nodes shorted at RF, so the model agrees within 0.25 dB at every corner (run AC).
