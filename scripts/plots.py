@@ -431,7 +431,8 @@ def plot_isolation(inputs, sources, folder):
     axes.grid(axis="y", alpha=0.3)
     axes.legend(loc="lower right")
     bounds = ", ".join(f"{bound_text(isolation[corner].bounds)} at {corner}" for corner in CORNERS)
-    axes.text(0.01, 0.98, f"converged: 96-period fits at 64 ns, good to {converged.bound:.1e} of the LO; "
+    axes.text(0.01, 0.98, f"converged: code zero and trimmed by 96-period fits at 64 ns, good to {converged.bound:.1e} of the LO,\n"
+              f"held by 24-period fits at 32 ns; "
               f"CI bound {bounds}", transform=axes.transAxes, fontsize=6, va="top")
     highest = max(max(converged.zero + converged.held), *(max(entry.held) for entry in isolation.values()))
     axes.set_ylim(top=max(highest, ISO_LIMIT_DB) + 6)

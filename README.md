@@ -74,6 +74,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | AJ | `bash .ci/run` on a fresh clone as in run AI, with the planted circuit fault of the model (the VLO replica's drop resistor at half its length) | 31fa08e |
 | AK | `bash .ci/run` on a fresh clone as in run AI, after the plot tests' records became hand-written text files | b99f5bc |
 | AL | `make converged`: the trim search at the reference's settings on signoff's 11 samples and the mismatch-free circuit at tt, their zero and kept codes again with 96-period fits at a 64 ns stop, the kept code held at the four extremes, and the long fits checked against 240-period fits at 128 ns and against VSS at -1.23 V on samples 11, 4 and 5, seven workers; its run folder was not kept | 4a4d823 |
+| AN | `make converged` again on run AL's circuits and code, for the datasheet's isolation plot: every figure of run AL to the printed digit; 1238 CPU minutes summed over its runs, 3 hours 35 minutes on seven workers, with runs AM and AO sharing the cores for its first 55 and last 20 minutes; its log is doc/records/converged_AN.log | 4a4d823, the working tree committed as e9575c9 with only documents changed |
 | AM | `bash .ci/run` on a fresh clone as in run AI, with both trim rows read from the trimstats testbench and every trim gain bounded on both sides, while run AN's seven workers shared the 8 cores; the CPU time of each testbench sampled from /proc by scripts/cputime.py | e9575c9 (the circuits and code of 4a4d823) |
 
 In runs AJ, AK and AM, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 15 of 18 rows met, and its three planted faults are caught (the model fault by model_agreement at every corner, 2.17 to 2.63 dB). The open rows are trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the transistors meet with long converged fits (run AL). Every figure that run AB gave is the same in runs AI, AJ, AK and AM, except the two trim rows, which run AM takes with the bound on both sides of every gain.
@@ -125,7 +126,7 @@ The isolation testbench that CI runs (reltol 1e-4 with the default chgtol) carri
 | trim_median, median gain | at least 12 dB | 15.97 dB with b on both sides, 19.27 dB without | 19.5 dB, without a bound | -23.35 dB | pending |
 | iso_floor, mismatch-free circuit | at most -100 dB | -105.2 dB (1.62 V, -40 C), -101.8 dB with b added | -104.8 dB (1.98 V, -40 C) | -94.6 dB | pending |
 
-Run AA takes the 11 samples at tt and the three largest residues of the 11 at ss and at ff. At tt the zero-code isolation has a median of -84.4 dB and the trimmed one -103.9 dB, at ss -82.7 and -101.6 dB, and at ff -80.6 and -103.2 dB. The testbench's largest error against it is 4.87e-5 of the LO at tt, 2.25e-5 at ss and 3.76e-5 at ff, and 1.06e-5 on the mismatch-free circuit, which CI takes as its bounds (4.9e-5, 2.3e-5, 3.8e-5 and 1.1e-5). No cheaper arrangement came within 3e-6 of the reference in three attempts. The reference itself, with 24-period fits at a 32 ns stop, is good to about 7e-6 of the LO, too coarse for the trim rows, which is why run AL measures the zero and kept codes with the longer fits. Run AL's medians at tt are -84.37 dB at code zero and -103.64 dB after trim, and 9 of its 11 samples gain 12 dB with the bound (samples 5 and 7, the two smallest residues, do not). It took 1826 CPU minutes, 4 hours 24 minutes on seven workers.
+Run AA takes the 11 samples at tt and the three largest residues of the 11 at ss and at ff. At tt the zero-code isolation has a median of -84.4 dB and the trimmed one -103.9 dB, at ss -82.7 and -101.6 dB, and at ff -80.6 and -103.2 dB. The testbench's largest error against it is 4.87e-5 of the LO at tt, 2.25e-5 at ss and 3.76e-5 at ff, and 1.06e-5 on the mismatch-free circuit, which CI takes as its bounds (4.9e-5, 2.3e-5, 3.8e-5 and 1.1e-5). No cheaper arrangement came within 3e-6 of the reference in three attempts. The reference itself, with 24-period fits at a 32 ns stop, is good to about 7e-6 of the LO, too coarse for the trim rows, which is why run AL measures the zero and kept codes with the longer fits. Run AL's medians at tt are -84.37 dB at code zero and -103.64 dB after trim, and 9 of its 11 samples gain 12 dB with the bound (samples 5 and 7, the two smallest residues, do not). It took 1826 CPU minutes, 4 hours 24 minutes on seven workers. Run AN repeated it on the same circuits and code and gave every figure to the printed digit (doc/trim.md, Trim rows on the transistors).
 
 Over the 11 samples of run AA at tt the zero-code residue is -84.3 dB rms along its principal axis and 0.046 of that across it, and the axis lies within 0.7 degree of the full-scale injection, which meets the aims of 0.08 and 2 degrees that run Q, at the testbench's tolerances, missed (0.156 and 4.4 degrees over 96 samples). Full scale is 2.99 sigma at tt, 3.39 at ss and 2.44 to 2.71 at ff (run R, at the testbench's tolerances). Over random sets of 11 of run Q's 96 samples, 91.6 % reach a median gain of 12 dB (aim 95 %), a figure that the search at the reference's settings has not been run to confirm. A residue of 3.5 sigma at ff, trimmed and held, reads -73.9 dB at 1.98 V and -40 C on the positive side at the testbench's tolerances (run L), which misses the limit, because the bank's steps follow the on-resistance of its switches over supply and temperature (doc/design_notes.md, A 3.5 sigma residue at ff). Both stand in signoff/pending.
 
@@ -182,7 +183,7 @@ The tools are ngspice 45 with libngspice (the isolation testbenches hold one ses
 | wakeup | PD released at 100 ns, 10 MHz IF envelope over 1.4 us with a 20 ps step | 3 corners | 292 to 335 s | 24.4 |
 | trimpath | injected phasor of the trim pairs against code, mismatch-free, at 1.8 V and 27 C | by hand (`make trimpath`) | about 1.5 minutes | not in CI |
 | stress | two samples scaled at ff to a residue of 3.5 sigma, trimmed and held | by hand (`make stress`) | about 2 minutes | not in CI |
-| converged | the trim search at the reference's settings, the zero and kept codes again with a 96-period fit at a 64 ns stop, the kept code held at the four extremes, and the convergence check of the long fit on samples 11, 4 and 5 | by hand (`make converged`), every sample and the mismatch-free circuit at tt | 1826 CPU minutes, about 115 a sample and 333 for the check, 4.4 hours on seven workers (run AL) | not in CI |
+| converged | the trim search at the reference's settings, the zero and kept codes again with a 96-period fit at a 64 ns stop, the kept code held at the four extremes, and the convergence check of the long fit on samples 11, 4 and 5 | by hand (`make converged`), every sample and the mismatch-free circuit at tt | 1826 CPU minutes, about 115 a sample and 333 for the check, 4.4 hours on seven workers (run AL); 1238 CPU minutes, 3.6 hours, with less sharing (run AN) | not in CI |
 | bound | the isolation procedure at the reference's settings, each run repeated at the testbench's; the tighter and longer checks and three cheaper arrangements on three samples at tt | by hand (`make bound`), every sample at tt, the three largest residues at ss and ff | about 50 CPU minutes a sample, 25 a check run (run AA) | not in CI |
 | bank | the four T networks alone in an AC analysis at 2.41 GHz, every signed code, 200 mismatch draws on two processes | by hand (`make bank`) | about 1 minute | not in CI |
 | residue | the zero-code residue for one sigma of each mismatch source, on the schematic | by hand (`make residue`) | 23 minutes, 45 CPU minutes (run before the 8 ps step) | not in CI |

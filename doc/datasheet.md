@@ -82,7 +82,7 @@ Isolation is the differential LO fundamental at the IF pins over that at the LO 
 | Samples gaining 12 dB, bound on both sides (trim_gain) | 9 of 11 | | | E | AL |
 | Mismatch-free circuit after trim, held, worst | -105.2 dB | | | E | AL |
 
-At tt the median gain is 19.3 dB without the bound. The reference of run AA took the 11 samples of signoff's mismatch run at tt and the three with the largest residue at ss and at ff. In CI, with the error bound of its testbench, the trim gain (trim_median, trim_gain) and the mismatch-free floor cannot be shown and stand open (README, Results).
+At tt the median gain is 19.3 dB without the bound. Run AN repeated run AL on the same circuits and gave the same figures; the plot of the samples below is drawn from runs AN and AM. The reference of run AA took the 11 samples of signoff's mismatch run at tt and the three with the largest residue at ss and at ff. In CI, with the error bound of its testbench, the trim gain (trim_median, trim_gain) and the mismatch-free floor cannot be shown and stand open (README, Results).
 
 ## Trim
 
