@@ -65,10 +65,12 @@ def bench_of(folder, root):
 def watch(root, period, idle_limit, samples):
     seen = {}  # (pid, start) -> [bench, cpu seconds]
     idle = 0
+    own = str(os.getpid())
     for _ in range(samples):
         found = False
         for entry in os.listdir("/proc"):
-            if not entry.isdigit():
+            # the watch itself is never a process of the run, even when started in its folder
+            if not entry.isdigit() or entry == own:
                 continue
             times = own_times(entry)
             if times is None:

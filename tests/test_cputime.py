@@ -35,3 +35,10 @@ def test_a_process_that_is_gone_has_no_times():
 
 def test_a_folder_outside_the_root_is_not_watched(tmp_path):
     assert cputime.folder_of(os.getpid(), str(tmp_path / "elsewhere")) is None
+
+
+def test_the_watch_does_not_watch_itself(tmp_path, monkeypatch):
+    # started in the watched folder, the watch counts no process of its own
+    monkeypatch.chdir(tmp_path)
+    totals = cputime.watch(str(tmp_path), period=0.0, idle_limit=3, samples=50)
+    assert totals == {}

@@ -76,8 +76,9 @@ Every figure below names the run that made it and whether it comes from the extr
 | AL | `make converged`: the trim search at the reference's settings on signoff's 11 samples and the mismatch-free circuit at tt, their zero and kept codes again with 96-period fits at a 64 ns stop, the kept code held at the four extremes, and the long fits checked against 240-period fits at 128 ns and against VSS at -1.23 V on samples 11, 4 and 5, seven workers; its run folder was not kept | 4a4d823 |
 | AN | `make converged` again on run AL's circuits and code, for the datasheet's isolation plot: every figure of run AL to the printed digit; 1238 CPU minutes summed over its runs, 3 hours 35 minutes on seven workers, with runs AM and AO sharing the cores for its first 55 and last 20 minutes; its log is doc/records/converged_AN.log | 4a4d823, the working tree committed as e9575c9 with only documents changed |
 | AM | `bash .ci/run` on a fresh clone as in run AI, with both trim rows read from the trimstats testbench and every trim gain bounded on both sides, while run AN's seven workers shared the 8 cores; the CPU time of each testbench sampled from /proc by scripts/cputime.py | e9575c9 (the circuits and code of 4a4d823) |
+| AO | `bash .ci/run` on a fresh clone as in run AI, after the plot reader took the isolation testbench's no-gain line; run AN's last runs shared the cores for its first 20 minutes; every figure of run AM again. Its CPU sampler was started inside the clone, counted itself and was stopped, so it gave no figures (doc/design_notes.md, The CPU sampler watched itself) | f37a237 |
 
-In runs AJ, AK and AM, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 15 of 18 rows met, and its three planted faults are caught (the model fault by model_agreement at every corner, 2.17 to 2.63 dB). The open rows are trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the transistors meet with long converged fits (run AL). Every figure that run AB gave is the same in runs AI, AJ, AK and AM, except the two trim rows, which run AM takes with the bound on both sides of every gain.
+In runs AJ, AK, AM and AO, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 15 of 18 rows met, and its three planted faults are caught (the model fault by model_agreement at every corner, 2.17 to 2.63 dB). The open rows are trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the transistors meet with long converged fits (run AL). Every figure that run AB gave is the same in runs AI, AJ, AK, AM and AO, except the two trim rows, which run AM takes with the bound on both sides of every gain.
 
 | Row | Limit | Figure | Where | From | Run | Status |
 |---|---|---|---|---|---|---|
@@ -193,7 +194,7 @@ The tools are ngspice 45 with libngspice (the isolation testbenches hold one ses
 | twotone | two tones at 2.400 and 2.390 GHz at -30 and -20 dBm, IM3 at 30 MHz, at reltol 1e-5, vntol 1e-8 and chgtol 1e-18 | by hand (`make twotone`) | 4 to 8 CPU minutes a level | not in CI |
 | held | the model's feedthrough terms at the trim point and the four extremes, and on a sample the prediction beside the isolation testbench at the converged settings | by hand (`make held`) | about 1 minute a point for the terms, 40 minutes a sample | not in CI |
 
-Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run AM took 48.7 minutes and 171 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), with the seven workers of run AN sharing the 8 cores for its whole length, so a 2-core machine would need about 86 minutes. Its last column sums the user and system time of every process of each testbench over all its corners, sampled every 0.5 s from /proc by scripts/cputime.py: 168.7 of the 171 minutes, the rest being the tests, the drawing and extraction and the core's sign-off, which the sampler, started while the core was being signed off, saw only in part. The sampler loses up to 0.5 s at the end of each process, so its figures are a little low. Run AM's 171 CPU minutes are more than run AK's 123; it is not known how much of that the shared cores added, since CI was not run on an idle machine in this stop. Run AK took 22.8 minutes on 8 cores and 123 CPU minutes, run AJ 23.4 minutes and 127 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 64 minutes. Run AI, without the model fault and with other simulations running beside it, took 24.0 minutes and 117 CPU minutes. Run AB took 18.0 minutes on 8 cores and 102 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), the 12 supply and temperature points of the cg row included, so a 2-core machine would need about 51 minutes. Run X took 15.6 minutes on 8 cores and 86 CPU minutes, run T 13.8 minutes and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
+Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run AM took 48.7 minutes and 171 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), with the seven workers of run AN sharing the 8 cores for its whole length, so a 2-core machine would need about 86 minutes. Its last column sums the user and system time of every process of each testbench over all its corners, sampled every 0.5 s from /proc by scripts/cputime.py: 168.7 of the 171 minutes, the rest being the tests, the drawing and extraction and the core's sign-off, which the sampler, started while the core was being signed off, saw only in part. The sampler loses up to 0.5 s at the end of each process, so its figures are a little low. Run AO took 33.8 minutes and 163 CPU minutes, with run AN's last runs sharing the cores for its first 20 minutes, so a 2-core machine would need about 82 minutes. Runs AM and AO are more than run AK's 123 CPU minutes; how much of that the shared cores added is not known, since CI was not run on an idle machine in this stop. Run AK took 22.8 minutes on 8 cores and 123 CPU minutes, run AJ 23.4 minutes and 127 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 64 minutes. Run AI, without the model fault and with other simulations running beside it, took 24.0 minutes and 117 CPU minutes. Run AB took 18.0 minutes on 8 cores and 102 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), the 12 supply and temperature points of the cg row included, so a 2-core machine would need about 51 minutes. Run X took 15.6 minutes on 8 cores and 86 CPU minutes, run T 13.8 minutes and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
 
 ## Design documents
 

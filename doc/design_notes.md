@@ -174,6 +174,10 @@ With the isolation testbench's error bound at tt (4.9e-5 of the LO) added to eve
 
 Once the bound was taken on both sides of every gain, the isolation testbench printed 'trim gain with the bound: none (the bound takes the whole zero-code value)' in place of trim_gain_db for a sample whose zero-code value the bound takes whole, and scripts/plots.py, which reads every line of that log as name = value and fails on any other, stopped on run AM's ff sample 5. Its test records were typed before the line existed, so the tests passed. The reader now takes that one line, built from the testbench's own text, as a line without a figure, and still fails on any other prose line; both cases are tests of tests/test_plots.py.
 
+## The CPU sampler watched itself
+
+scripts/cputime.py charges every process whose working folder lies under the watched clone. For run AO it was started from inside that clone, so it counted itself as a process of the run, never saw the run end and had to be stopped, and its figures were lost; run AM's sampler had been started elsewhere and is unaffected. The sampler now leaves out its own process, and a test starts a watch in the watched folder and finds no process.
+
 ## Model block runs
 
 The first cut of the model took k_sw from the quad's static steering curve under a sine of the LO's peak, 0.94 at tt, and read 10.07 dB of conversion gain against the transistors' 9.22 dB, 0.85 dB over the model_agreement limit of 0.5 dB. The static curve leaves out the current that the quad source nodes' capacitance takes at each crossing and the pair's output impedance. k_sw now comes from a transient of the quad, loads and followers fed at the quad source nodes by a known current at 2.40 GHz (0.79 to 0.80), and Gm from the pair's short-circuit current with those nodes shorted at RF, so the model agrees within 0.25 dB at every corner (run AC).
