@@ -74,7 +74,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | AJ | `bash .ci/run` on a fresh clone as in run AI, with the planted circuit fault of the model (the VLO replica's drop resistor at half its length) | 31fa08e |
 | AK | `bash .ci/run` on a fresh clone as in run AI, after the plot tests' records became hand-written text files | b99f5bc |
 | AL | `make converged`: the trim search at the reference's settings on signoff's 11 samples and the mismatch-free circuit at tt, their zero and kept codes again with 96-period fits at a 64 ns stop, the kept code held at the four extremes, and the long fits checked against 240-period fits at 128 ns and against VSS at -1.23 V on samples 11, 4 and 5, seven workers; its run folder was not kept | 4a4d823 |
-| AN | `make converged` again on run AL's circuits and code, for the datasheet's isolation plot: every figure of run AL to the printed digit; 1238 CPU minutes summed over its runs, 3 hours 35 minutes on seven workers, with runs AM and AO sharing the cores for its first 55 and last 20 minutes; its log is doc/records/converged_AN.log | 4a4d823, the working tree committed as e9575c9 with only documents changed |
+| AN | `make converged` again on run AL's circuits and code, for the datasheet's isolation plot: every figure of run AL to the printed digit; 1238 CPU minutes summed over its runs, 3 hours 35 minutes on seven workers, with runs AM and AO sharing the cores for its first 55 and last 20 minutes; its log, simulator output, is not committed | 4a4d823, the working tree committed as e9575c9 with only documents changed |
 | AM | `bash .ci/run` on a fresh clone as in run AI, with both trim rows read from the trimstats testbench and every trim gain bounded on both sides, while run AN's seven workers shared the 8 cores; the CPU time of each testbench sampled from /proc by scripts/cputime.py | e9575c9 (the circuits and code of 4a4d823) |
 | AO | `bash .ci/run` on a fresh clone as in run AI, after the plot reader took the isolation testbench's no-gain line; run AN's last runs shared the cores for its first 20 minutes; every figure of run AM again. Its CPU sampler was started inside the clone, counted itself and was stopped, so it gave no figures (doc/design_notes.md, The CPU sampler watched itself) | f37a237 |
 

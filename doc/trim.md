@@ -229,7 +229,7 @@ Both trim rows are met on the transistors with the bound on both sides. Samples 
 
 Run AL took 1826 CPU minutes (30.4 CPU hours), 4 hours 24 minutes on seven workers of an 8-core machine. With seven runs sharing it, a 32 ns run took 8.5 CPU minutes on average, a 64 ns run 19 and a 128 ns run 34, so a sample costs about 115 CPU minutes (ten 32 ns runs and two 64 ns runs), the mismatch-free circuit about 140 and the check 333.
 
-Run AL's folder was not kept, so `make converged` was run again on the same circuits and code (run AN) for the datasheet's plot. It gave every figure above to the printed digit, the bound (2.624e-6), both trim rows, the held values and the floor, so the run repeats exactly. Its log is kept as doc/records/converged_AN.log. It took 1238 CPU minutes summed over its 153 runs (114 runs of 32 ns at 5.9 CPU minutes on average, 33 of 64 ns at 13.1 and 6 of 128 ns at 22.0), 3 hours 35 minutes on seven workers, with CI sharing the cores for its first 55 and its last 20 minutes; with less sharing than run AL its runs cost about two thirds as much CPU time.
+Run AL's folder was not kept, so `make converged` was run again on the same circuits and code (run AN) for the datasheet's plot. It gave every figure above to the printed digit, the bound (2.624e-6), both trim rows, the held values and the floor, so the run repeats exactly. Its log, simulator output, is not committed; the figures above and the plot are what it leaves. It took 1238 CPU minutes summed over its 153 runs (114 runs of 32 ns at 5.9 CPU minutes on average, 33 of 64 ns at 13.1 and 6 of 128 ns at 22.0), 3 hours 35 minutes on seven workers, with CI sharing the cores for its first 55 and its last 20 minutes; with less sharing than run AL its runs cost about two thirds as much CPU time.
 
 ## Procedure
 
