@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG = signoff/fatmixer.toml
 
-.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets stress crossings converged bound model held logic flow twotone plots
+.PHONY: all ctrl gmid convert isolation powerdown wakeup trimpath test signoff ci clean layout heads annotate core bank residue sigma trimsets stress crossings converged modelcheck linearity bound model held logic flow twotone plots
 
 all: ctrl
 
@@ -45,6 +45,14 @@ WORKERS ?= 8
 
 converged: ctrl annotate
 	TRIM_WORKERS=$(WORKERS) signoff sim $(CONFIG) converged --corner tt --samples 0 --out build/converged/trim
+
+# the per-sample model that CI's trimstats runs, beside make converged's figures (fatmixer/converged.csv)
+modelcheck: ctrl annotate
+	TRIM_WORKERS=$(WORKERS) signoff sim $(CONFIG) modelcheck --corner tt --samples 0 --out build/modelcheck
+
+# the model's terms at 3 and 10 sigma at the reference's settings
+linearity: ctrl annotate
+	TRIM_WORKERS=$(WORKERS) signoff sim $(CONFIG) linearity --corner tt --samples 0 --out build/linearity
 
 # the testbench's error bound: the isolation procedure at the reference's settings beside the testbench's,
 # every sample at tt and the three largest residues at ss and ff; six workers at tt and two at ss and ff

@@ -11,9 +11,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-from trimstats import sample_header
+from fatmixer.feedthrough import sample_header
 
 F_LO = 2.41e9
 FULL_SCALE = 15

@@ -6,23 +6,20 @@ import math
 import os
 import pathlib
 import re
-import statistics
 import subprocess
 import sys
 import threading
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import isolation
-import trimstats
-from fatmixer import trim
+from fatmixer import feedthrough, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LARGEST = 3
 
 # settings run on the checked samples' points beside the reference
-CHECKS = ("tighter", "longer", *isolation.ATTEMPTS)
+CHECKS = ("tighter", "longer", *feedthrough.ATTEMPTS)
 
 NUMBER = r"-?[0-9.]+(?:e[-+]?\d+)?"
 PHASOR = re.compile(rf"(\w+) ([-+]\d+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})")
@@ -80,9 +77,9 @@ def check_points(figures):
     """The zero code, the trimmed code at the trim point and its worst held value."""
     code = int(figures["trim_code"])
     held = [(point, value) for (name, run_code, point), value in figures["phasors"].items()
-            if name == "reference" and run_code == code and point != isolation.TRIM_POINT]
+            if name == "reference" and run_code == code and point != feedthrough.TRIM_POINT]
     worst = max(held, key=lambda item: abs(item[1]))[0]
-    return [(0, isolation.TRIM_POINT), (code, isolation.TRIM_POINT), (code, worst)]
+    return [(0, feedthrough.TRIM_POINT), (code, feedthrough.TRIM_POINT), (code, worst)]
 
 
 def largest(residues, count=LARGEST):
@@ -102,9 +99,9 @@ def run(folder, header, options):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
     environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "isolation.py"), *options],
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "feedthrough.py"), *options],
                           env=environment, capture_output=True, text=True)
-    (folder / "isolation.log").write_text(done.stdout + done.stderr)
+    (folder / "feedthrough.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"{folder.name}: {done.stderr.strip()}")
     return done.stdout
@@ -113,14 +110,14 @@ def run(folder, header, options):
 def bound_main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    seeds, workers = trimstats.settings(os.environ)
+    seeds, workers = feedthrough.sample_settings(os.environ)
     typical = os.environ.get("SIGNOFF_CORNER") == "tt"
-    headers = {seed: trimstats.sample_header(header, seed) for seed in seeds}
+    headers = {seed: feedthrough.sample_header(header, seed) for seed in seeds}
 
     # zero-code residues with the testbench's settings, to choose the samples
     with ThreadPoolExecutor(workers) as pool:
         outputs = pool.map(lambda seed: run(folder / f"zero_{seed:06d}", headers[seed], ["--zero-only"]), seeds)
-        residues = {seed: trimstats.read_figures(text, ("iso_zero_db",))["iso_zero_db"]
+        residues = {seed: feedthrough.read_figures(text, ("iso_zero_db",))["iso_zero_db"]
                     for seed, text in zip(seeds, outputs)}
     checked = for_check(residues) if typical else []
     chosen = checked + [seed for seed in seeds if seed not in checked] if typical else largest(residues)
@@ -144,7 +141,7 @@ def bound_main():
         for seed in chosen:
             if seed in checked:
                 for settings in CHECKS:
-                    job = pool.submit(measure, seed, 0, isolation.TRIM_POINT, settings)
+                    job = pool.submit(measure, seed, 0, feedthrough.TRIM_POINT, settings)
                     pending[job] = ("check", seed, f"{settings} code 0")
             pending[pool.submit(run, folder / name(seed), headers[seed], ["--reference"])] = ("reference", seed, "")
         while pending:
@@ -220,7 +217,7 @@ def bound_main():
         print(f"trim_hit = {sum(hits) / len(hits):.4f}")
         zero_db = [results[seed]["iso_zero_db"] for seed in seeds]
         trimmed_db = [results[seed]["iso_zero_db"] - results[seed]["trim_gain_db"] for seed in seeds]
-        print(f"trim_median_gain_db = {trimstats.median_gain(zero_db, trimmed_db):.3f}")
+        print(f"trim_median_gain_db = {trim.median_gain(zero_db, trimmed_db):.3f}")
     if typical and 0 in results:
         print(f"iso_floor_db = {max(results[0]['iso_db']):.3f}")
         print(f"floor_testbench_error = {testbench_error(results[0]):.3e}")
@@ -292,7 +289,7 @@ def sample_name(seed):
 def trim_sample(runs, seed):
     """The production search at the reference's settings, its zero and kept codes again with the long fit,
     and the kept code held at the four extremes; the mismatch-free circuit is held with the long fit too."""
-    point = isolation.TRIM_POINT
+    point = feedthrough.TRIM_POINT
     runs.submit(seed, LONG, 0, point)
     for code in (0, trim.FULL_SCALE, -trim.FULL_SCALE):
         runs.submit(seed, STEER, code, point)
@@ -302,13 +299,13 @@ def trim_sample(runs, seed):
     result = trim.search(lambda code: runs.value(seed, STEER, code, point))
     runs.submit(seed, LONG, result.code, point)
     holding = LONG if seed == 0 else STEER
-    for held in isolation.EXTREMES:
+    for held in feedthrough.EXTREMES:
         runs.submit(seed, holding, result.code, held)
     if seed in CHECKED:
         for settings in CHECK_SETTINGS:
             runs.submit(seed, settings, result.code, point)
     trimmed = runs.value(seed, LONG, result.code, point)
-    held = [(point, trimmed)] + [(held, runs.value(seed, holding, result.code, held)) for held in isolation.EXTREMES]
+    held = [(point, trimmed)] + [(held, runs.value(seed, holding, result.code, held)) for held in feedthrough.EXTREMES]
     return Sample(result, runs.value(seed, LONG, 0, point), trimmed, held)
 
 
@@ -317,9 +314,9 @@ def convergence(runs, kept):
     differences = []
     for seed in CHECKED:
         for code in sorted({0, kept[seed]}):
-            value = runs.value(seed, LONG, code, isolation.TRIM_POINT)
+            value = runs.value(seed, LONG, code, feedthrough.TRIM_POINT)
             for settings in CHECK_SETTINGS:
-                other = runs.value(seed, settings, code, isolation.TRIM_POINT)
+                other = runs.value(seed, settings, code, feedthrough.TRIM_POINT)
                 differences.append((seed, code, settings, value, abs(other - value)))
     return differences
 
@@ -329,18 +326,18 @@ def trim_rows_main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     if os.environ.get("SIGNOFF_CORNER") != "tt":
         raise ValueError("the trim rows are taken at tt alone")
-    seeds, workers = trimstats.settings(os.environ)
+    seeds, workers = feedthrough.sample_settings(os.environ)
     missing = [seed for seed in CHECKED if seed not in seeds]
     if missing:
         raise ValueError(f"the convergence check needs samples {', '.join(map(str, missing))}")
-    headers = {seed: trimstats.sample_header(header, seed) for seed in seeds}
+    headers = {seed: feedthrough.sample_header(header, seed) for seed in seeds}
     headers[0] = header
 
     # the checks of the zero code go first, because the 128 ns runs are the longest
     runs = Runs(folder, headers, workers)
     for seed in CHECKED:
         for settings in CHECK_SETTINGS:
-            runs.submit(seed, settings, 0, isolation.TRIM_POINT)
+            runs.submit(seed, settings, 0, feedthrough.TRIM_POINT)
     results, failures = {}, []
     with ThreadPoolExecutor(len(seeds) + 1) as samples:
         jobs = {seed: samples.submit(trim_sample, runs, seed) for seed in CHECKED + tuple(
@@ -370,24 +367,24 @@ def trim_rows_main():
         if seed not in results:
             continue
         sample = results[seed]
-        gain = isolation.trim_figures(sample.zero, sample.trimmed, bound)[0] if math.isfinite(bound) else math.nan
+        gain = trim.trim_figures(sample.zero, sample.trimmed, bound)[0] if math.isfinite(bound) else math.nan
         steered = dict(sample.search.measured)
         print(f"{sample_name(seed)} search: zero {abs(steered[0]):.3e}, code {sample.search.code:+d}, "
               f"trimmed {abs(sample.search.value):.3e}, predicted {sample.search.predicted:+.2f}")
         print(f"{sample_name(seed)}: zero {abs(sample.zero):.3e} ({trim.iso_db(sample.zero):.2f} dB), "
               f"code {sample.search.code:+d}, trimmed {abs(sample.trimmed):.3e} ({trim.iso_db(sample.trimmed):.2f} dB), "
               f"gain {trim.iso_db(sample.zero) - trim.iso_db(sample.trimmed):.2f} dB, "
-              f"with the bound {isolation.gain_text(gain)}; "
+              f"with the bound {trim.gain_text(gain)}; "
               "held " + ", ".join(f"{trim.iso_db(value):.2f}" for _, value in sample.held[1:]) + " dB")
 
     # figures
     if all(seed in results for seed in seeds) and math.isfinite(bound):
         zero = [results[seed].zero for seed in seeds]
         trimmed = [results[seed].trimmed for seed in seeds]
-        share, median = trimstats.trim_rows(zero, trimmed, bound)
+        share, median = trim.trim_rows(zero, trimmed, bound)
         print(f"trim_hit_share = {share:.4f}")
         print(f"trim_median_gain_db = {median:.3f}")
-        share, median = trimstats.trim_rows(zero, trimmed, 0.0)
+        share, median = trim.trim_rows(zero, trimmed, 0.0)
         print(f"trim_hit_share_unbounded = {share:.4f}")
         print(f"trim_median_gain_unbounded_db = {median:.3f}")
         held = [value for seed in seeds for _, value in results[seed].held]
@@ -396,7 +393,7 @@ def trim_rows_main():
         held = [value for _, value in results[0].held]
         print(f"iso_floor_db = {trim.iso_db(max(abs(value) for value in held)):.3f}")
         if math.isfinite(bound):
-            print(f"iso_floor_bounded_db = {trim.iso_db(max(isolation.bounded(value, bound) for value in held)):.3f}")
+            print(f"iso_floor_bounded_db = {trim.iso_db(max(trim.bounded(value, bound) for value in held)):.3f}")
     print(f"cpu_minutes = {runs.cpu() / 60:.1f}")
     if failures:
         for failure in failures:

@@ -9,11 +9,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import isolation
-import model as blocks
-from fatmixer import model, trim
+from fatmixer import blocks, feedthrough, model, trim
 from fatmixer.spice import SpiceError
 
 LIMIT = 10 ** (-75 / 20)
@@ -24,7 +21,7 @@ SIGMA_TT = 8.42e-5
 # the mismatch-free circuit at the converged settings, worst held value at tt (run AA)
 FLOOR = 10 ** (-104.8 / 20)
 
-POINTS = [isolation.TRIM_POINT] + isolation.EXTREMES
+POINTS = [feedthrough.TRIM_POINT] + feedthrough.EXTREMES
 
 
 def mismatched(header):
@@ -38,7 +35,7 @@ def largest_residue(terms, full_scale_code=trim.FULL_SCALE, limit=LIMIT, floor=F
     point; beyond it the full-scale injection is left, so R r - F i returns, R - F at the trim point
     itself. The floor adds in the worst phase.
     """
-    trim_point = terms[isolation.TRIM_POINT]
+    trim_point = terms[feedthrough.TRIM_POINT]
     full_scale = abs(trim_point.cross_path[full_scale_code] - trim_point.cross_path[0])
     drifts = {}
     for point in POINTS:
@@ -60,7 +57,7 @@ def largest_residue(terms, full_scale_code=trim.FULL_SCALE, limit=LIMIT, floor=F
 
 
 def print_terms(terms):
-    trim_point = terms[isolation.TRIM_POINT]
+    trim_point = terms[feedthrough.TRIM_POINT]
     print(f"{'vdd':>5} {'temp':>5} {'residue_ratio':>14} {'residue_deg':>12} {'injection_ratio':>16} "
           f"{'injection_deg':>14} {'gate_drain_ratio':>17}")
     for point in POINTS:
@@ -72,21 +69,21 @@ def print_terms(terms):
 
 def measure_sample(folder):
     """The sample trimmed at the testbench's settings, then measured at the converged settings."""
-    bench = isolation.Bench(folder, isolation.REFERENCE)
-    result = trim.search(lambda code: bench.measure(trim.to_pins(code), *isolation.TRIM_POINT, isolation.TESTBENCH))
+    bench = feedthrough.Bench(folder, feedthrough.REFERENCE)
+    result = trim.search(lambda code: bench.measure(trim.to_pins(code), *feedthrough.TRIM_POINT, feedthrough.TESTBENCH))
     code = result.code
     measured = {}
     for point in POINTS:
         for held in sorted({0, code}):
-            measured[(point, held)] = bench.measure(trim.to_pins(held), *point, isolation.REFERENCE)
+            measured[(point, held)] = bench.measure(trim.to_pins(held), *point, feedthrough.REFERENCE)
     bench.session.close()
     return code, measured
 
 
 def report(code, measured, terms):
-    trim_point = terms[isolation.TRIM_POINT]
-    zero = measured[(isolation.TRIM_POINT, 0)]
-    trimmed = measured[(isolation.TRIM_POINT, code)]
+    trim_point = terms[feedthrough.TRIM_POINT]
+    zero = measured[(feedthrough.TRIM_POINT, 0)]
+    trimmed = measured[(feedthrough.TRIM_POINT, code)]
     print(f"held_code = {code}")
     print(f"{'vdd':>5} {'temp':>5} {'zero_db':>8} {'zero_model_db':>14} {'held_db':>8} {'held_model_db':>14} "
           f"{'error':>10}")
@@ -106,7 +103,7 @@ def all_terms(folder, header, netlist, extra_codes=()):
     full = trim.FULL_SCALE
     terms = {}
     for point in POINTS:
-        codes = range(-full, full + 1) if point == isolation.TRIM_POINT else {0, full, -full, *extra_codes}
+        codes = range(-full, full + 1) if point == feedthrough.TRIM_POINT else {0, full, -full, *extra_codes}
         terms[point] = blocks.terms_at(folder, header, netlist, point[0], point[1], codes)
     return terms
 
@@ -128,7 +125,7 @@ def main():
     residue, full_scale = largest_residue(terms)
     print(f"full_scale_sigma = {full_scale:.2f}")
     print(f"largest_held_sigma = {residue:.2f}")
-    trim_point = terms[isolation.TRIM_POINT]
+    trim_point = terms[feedthrough.TRIM_POINT]
     print(f"{'code':>5} {'injection':>11} {'angle_deg':>10}")
     for code in range(-trim.FULL_SCALE, trim.FULL_SCALE + 1):
         delta = trim_point.cross_path[code] - trim_point.cross_path[0]

@@ -14,10 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import isolation
-from fatmixer import trim
+from fatmixer import feedthrough, trim
 from fatmixer.spice import SpiceError
 
 WORKERS = 2
@@ -349,8 +347,8 @@ def perturbed_netlist(netlist, top, changes, model_files):
 # runs
 
 def worker(folder, codes):
-    bench = isolation.Bench(folder)
-    values = {code: bench.measure(trim.to_pins(code), *isolation.TRIM_POINT) for code in codes}
+    bench = feedthrough.Bench(folder)
+    values = {code: bench.measure(trim.to_pins(code), *feedthrough.TRIM_POINT) for code in codes}
     bench.session.close()
     print("\n".join(phasor_lines(values)))
 
@@ -374,7 +372,7 @@ def main():
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     if not re.search(r"^\.param MC_MM_SWITCH=0\s*$", header, re.M):
         raise ValueError("header is not mismatch-free (no '.param MC_MM_SWITCH=0')")
-    top = isolation.top_subcircuit()
+    top = feedthrough.top_subcircuit()
     model_files = header_files(header)
 
     # each term is half the difference of a +1 and a -1 sigma run, so that second-order parts cancel

@@ -7,9 +7,9 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import trimstats
+from fatmixer import feedthrough
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -25,7 +25,7 @@ MAX_FACTOR = 4.0
 
 def scaled_header(header, seed, factor):
     """A mismatch sample's header with every mismatch term multiplied by factor."""
-    sampled = trimstats.sample_header(header, seed)
+    sampled = feedthrough.sample_header(header, seed)
     lines = sampled.splitlines()
     matches = [index for index, line in enumerate(lines) if line.strip() == ".param mismatch_factor=1"]
     if len(matches) != 1:
@@ -38,9 +38,9 @@ def run(folder, header, option=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
     environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_DIR=str(folder))
-    command = [sys.executable, str(ROOT / "benches" / "isolation.py")] + ([option] if option else [])
+    command = [sys.executable, str(ROOT / "benches" / "feedthrough.py")] + ([option] if option else [])
     done = subprocess.run(command, env=environment, capture_output=True, text=True)
-    (folder / "isolation.log").write_text(done.stdout + done.stderr)
+    (folder / "feedthrough.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"{folder.name}: {done.stderr.strip()}")
     return done.stdout
@@ -58,7 +58,7 @@ def stress_sample(folder, header, seed):
     target = STRESS * SIGMA
     factor = 1.0
     for attempt in range(SCALINGS):
-        zero = trimstats.read_figures(run(folder / f"seed_{seed}_zero_{attempt}", scaled_header(header, seed, factor),
+        zero = feedthrough.read_figures(run(folder / f"seed_{seed}_zero_{attempt}", scaled_header(header, seed, factor),
                                           "--zero-only"), ("iso_zero_db",))
         magnitude = 10 ** (zero["iso_zero_db"] / 20)
         if abs(magnitude / target - 1) <= TOLERANCE:
@@ -70,7 +70,7 @@ def stress_sample(folder, header, seed):
     else:
         raise ValueError(f"seed {seed}: residue not within {TOLERANCE:.0%} of {STRESS} sigma after {SCALINGS} scalings")
     text = run(folder / f"seed_{seed}_scaled", scaled_header(header, seed, factor))
-    figures = trimstats.read_figures(text, ("iso_zero_db", "trim_code"))
+    figures = feedthrough.read_figures(text, ("iso_zero_db", "trim_code"))
     return seed, factor, figures, held_values(text)
 
 

@@ -7,10 +7,9 @@ import os
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import isolation
-from fatmixer import trim
+from fatmixer import feedthrough, trim
 from fatmixer.spice import SpiceError
 
 CODES = [1, 2, 4, 8, 15]
@@ -25,12 +24,12 @@ def angle_to_axis(value, axis_deg):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     axis = float(os.environ.get("RESIDUE_PHASE_DEG", "nan"))
-    bench = isolation.Bench(folder)
-    zero = bench.measure(trim.to_pins(0), *isolation.TRIM_POINT)
+    bench = feedthrough.Bench(folder)
+    zero = bench.measure(trim.to_pins(0), *feedthrough.TRIM_POINT)
     print(f"{'code':>5} {'|delta|':>11} {'angle_deg':>10} {'from_axis_deg':>14}")
     for magnitude in CODES:
         for code in (magnitude, -magnitude):
-            delta = bench.measure(trim.to_pins(code), *isolation.TRIM_POINT) - zero
+            delta = bench.measure(trim.to_pins(code), *feedthrough.TRIM_POINT) - zero
             from_axis = angle_to_axis(delta, axis) if math.isfinite(axis) else float("nan")
             print(f"{code:5d} {abs(delta):11.4e} {math.degrees(cmath.phase(delta)):10.2f} {from_axis:14.2f}")
     bench.session.close()

@@ -233,3 +233,66 @@ def drift(trim_point, point, code):
 
 def phase_deg(value):
     return math.degrees(cmath.phase(value))
+
+
+# per-sample feedthrough
+
+@dataclasses.dataclass(frozen=True)
+class SampleTerms:
+    """The per-sample model's terms at one corner, from block runs of the mismatch-free circuit.
+
+    base is the feedthrough at code zero without mismatch; sensitivities maps each term to its
+    phasor per unit of draw (V of threshold, ohm of resistance) and the devices it applies to, each
+    with a weight; crossed maps each quad gate resistor to its device, its own phasor per ohm and
+    its phasor per ohm and per volt of the pair's offset, because the commutation's timing that it
+    sets acts on the pair's imbalance; pair names the two pair transistors, whose offset is half
+    the first's threshold less the second's; along and across carry a differential current D at
+    the IF nodes, per volt of LO, into the feedthrough as along Re(D) + across Im(D);
+    nominal_injection is the T networks' current at code zero without mismatch.
+    """
+
+    base: complex
+    sensitivities: dict
+    along: complex
+    across: complex
+    nominal_injection: complex
+    crossed: dict = dataclasses.field(default_factory=dict)
+    pair: tuple = ()
+
+
+def injection_term(current, terms):
+    """Feedthrough of a change of the T networks' differential current (A per V of LO)."""
+    change = current - terms.nominal_injection
+    return terms.along * change.real + terms.across * change.imag
+
+
+def device_terms(deltas, terms):
+    """Each sensitivity term's phasor for a sample's draw: {term: phasor}.
+
+    deltas maps each drawn device to its value less the mismatch-free one.
+    """
+    found = {}
+    for name, (sensitivity, applies) in terms.sensitivities.items():
+        amount = 0.0
+        for device, weight in applies:
+            if device not in deltas:
+                raise ValueError(f"the draw has no value for {device}, which term {name} applies to")
+            amount += weight * deltas[device]
+        found[name] = sensitivity * amount
+    if terms.crossed:
+        if len(terms.pair) != 2 or any(device not in deltas for device in terms.pair):
+            raise ValueError("the crossed terms need the draw of both pair transistors")
+        offset = (deltas[terms.pair[0]] - deltas[terms.pair[1]]) / 2
+        for name, (device, own, crossed) in terms.crossed.items():
+            if device not in deltas:
+                raise ValueError(f"the draw has no value for {device}, which term {name} applies to")
+            found[name] = (own + crossed * offset) * deltas[device]
+    return found
+
+
+def sample_feedthrough(code, deltas, injections, terms):
+    """A sample's feedthrough at a signed code: the phasor sum of the mismatch-free value, each device
+    term and the T networks' injection with the sample's own network values."""
+    if code not in injections:
+        raise ValueError(f"no injection at code {code}")
+    return terms.base + sum(device_terms(deltas, terms).values()) + injection_term(injections[code], terms)

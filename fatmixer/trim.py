@@ -11,6 +11,8 @@ import dataclasses
 import math
 import numbers
 import pathlib
+import re
+import statistics
 import sys
 
 import numpy as np
@@ -259,6 +261,130 @@ def search(measure, full_scale=FULL_SCALE):
     best = min(candidates, key=lambda code: abs(values[code]))
 
     return TrimResult(code=best, pins=to_pins(best), predicted=predicted, measured=measured)
+
+
+# bounded gains
+
+REQUIRED_DB = 12.0
+
+# the per-sample model's bound, taken off every zero-code value and added to every trimmed one in CI's
+# trimstats testbench: the largest difference of the model from make converged's long fits over the 11
+# samples at their zero and kept codes, plus make converged's own bound b (2.624e-6, run AN), rounded up;
+# measured by make modelcheck (run MODEL_BOUND_RUN) on the circuits and layout of MODEL_BOUND_DIGEST
+MODEL_BOUND = 1.0e-5
+MODEL_BOUND_RUN = "none"
+MODEL_BOUND_DIGEST = "none"
+
+# the files whose edit changes the circuit that make converged and make modelcheck measured
+DESIGN_FILES = ("circuits/*.spice", "layout/fm_core.py", "layout/sizes.py", "layout/devices.tcl", "layout/annotate.py",
+                "rtl/fm_ctrl.sv")
+
+
+def design_digest(root):
+    """SHA-256 over the circuits and layout sources, each file's path and contents in path order."""
+    import hashlib
+
+    root = pathlib.Path(root)
+    paths = sorted({path for pattern in DESIGN_FILES for path in root.glob(pattern)})
+    if not paths:
+        raise ValueError(f"no circuit or layout source under {root}")
+    digest = hashlib.sha256()
+    for path in paths:
+        digest.update(path.relative_to(root).as_posix().encode() + b"\0")
+        digest.update(path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def bounded(value, bound):
+    """Magnitude of a trimmed or held value with the testbench's error bound added."""
+    return abs(value) + bound
+
+
+def bounded_zero(value, bound):
+    """Magnitude of a zero-code value with the bound taken off; a bound larger than it leaves nothing."""
+    return max(abs(value) - bound, 0.0)
+
+
+def trim_figures(zero, trimmed, bound=0.0, required_db=12.0):
+    """Gain of the trim in dB, 20 log((|zero| - bound) / (|trimmed| + bound)), and whether it reaches the required gain.
+
+    Where the bound takes the whole zero-code value the gain is minus infinity: that sample shows no gain.
+    """
+    gain = iso_db(bounded_zero(zero, bound)) - iso_db(bounded(trimmed, bound))
+    return gain, 1 if gain >= required_db else 0
+
+
+def gain_text(gain):
+    return f"{gain:.2f} dB" if math.isfinite(gain) else "none (the bound takes the whole zero-code value)"
+
+
+def median_gain(zero_db, trimmed_db):
+    """Median isolation at code zero minus the median after trim, in dB."""
+    if not zero_db or len(zero_db) != len(trimmed_db):
+        raise ValueError("need one trimmed value for each zero-code value")
+    return statistics.median(zero_db) - statistics.median(trimmed_db)
+
+
+def trim_rows(zero, trimmed, bound, required_db=REQUIRED_DB):
+    """Share of samples gaining the required dB, and the median gain, with the bound taken off each zero-code
+    value and added to each trimmed one. A sample whose zero-code value the bound takes whole shows no gain."""
+    if not zero or len(zero) != len(trimmed):
+        raise ValueError("need one trimmed value for each zero-code value")
+    if not (math.isfinite(bound) and bound >= 0):
+        raise ValueError(f"the bound must be a finite magnitude, got {bound!r}")
+    hits = [trim_figures(z, t, bound, required_db)[1] for z, t in zip(zero, trimmed)]
+    zero_db = [iso_db(bounded_zero(z, bound)) for z in zero]
+    trimmed_db = [iso_db(bounded(t, bound)) for t in trimmed]
+    return sum(hits) / len(hits), median_gain(zero_db, trimmed_db)
+
+
+# the transistors' figures of make converged, beside the model
+
+class ConvergedError(ValueError):
+    pass
+
+
+def read_converged(text):
+    """Run, bound b and figures of the table that scripts/converged_figures.py generates from make converged.
+
+    figures maps each seed (0 for the mismatch-free circuit) to {"zero": (0, value), "kept": (code, value)}.
+    """
+    run = bound = None
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("# generated"):
+            found = re.search(r"\brun (\w+);", line)
+            run = found.group(1) if found else None
+            continue
+        if line.startswith("# bound "):
+            try:
+                bound = float(line.split()[2])
+            except (IndexError, ValueError):
+                raise ConvergedError(f"line {number} is not a bound: {line!r}") from None
+            continue
+        if not line or line.startswith("#") or line == "seed,code,kind,real,imag":
+            continue
+        parts = line.split(",")
+        try:
+            if len(parts) != 5 or parts[2] not in ("zero", "kept"):
+                raise ValueError
+            seed, code, value = int(parts[0]), int(parts[1]), complex(float(parts[3]), float(parts[4]))
+        except ValueError:
+            raise ConvergedError(f"line {number} is not a figure: {line!r}") from None
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise ConvergedError(f"line {number} holds a value that is not finite")
+        if parts[2] == "zero" and code != 0:
+            raise ConvergedError(f"line {number}: a zero-code value at code {code}")
+        entry = figures.setdefault(seed, {})
+        if parts[2] in entry:
+            raise ConvergedError(f"line {number}: seed {seed} has two {parts[2]} values")
+        entry[parts[2]] = (code, value)
+    if run is None or bound is None:
+        raise ConvergedError("the table does not name its run and bound")
+    incomplete = sorted(seed for seed, entry in figures.items() if set(entry) != {"zero", "kept"})
+    if incomplete or not figures:
+        raise ConvergedError(f"the table lacks a zero or kept value for seeds {incomplete}")
+    return run, bound, figures
 
 
 # command line

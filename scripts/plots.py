@@ -15,7 +15,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import isolation
 import trimpath
 import wakeup_post
 from fatmixer import trim
@@ -123,7 +122,7 @@ def read_gain(path):
 # command logs
 
 # the isolation testbench's line for a sample whose bound takes the whole zero-code value: no figure
-NO_GAIN_LINE = f"trim gain with the bound: {isolation.gain_text(-math.inf)}"
+NO_GAIN_LINE = f"trim gain with the bound: {trim.gain_text(-math.inf)}"
 
 
 def read_figures(path):

@@ -4,9 +4,11 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import converged
+from fatmixer import feedthrough
 
 OUTPUT = """trim_code = -4
 trim_runs = 10
@@ -113,7 +115,7 @@ class FakeRuns:
 
     def value(self, seed, settings, code, point):
         self.submit(seed, settings, code, point)
-        moved = self.drift * (point != converged.isolation.TRIM_POINT)
+        moved = self.drift * (point != feedthrough.TRIM_POINT)
         return self.residue + code * self.step + moved
 
 
@@ -123,7 +125,7 @@ def test_trim_sample_keeps_the_production_search_code_at_one_precision():
     expected = converged.trim.search(lambda code: -6.2e-5 + 3e-6j + code * 1.7e-5)
     assert sample.search.code == expected.code == 4
     steering = {code for _, settings, code, point in runs.submitted if settings == "reference"
-                and point == converged.isolation.TRIM_POINT}
+                and point == feedthrough.TRIM_POINT}
     assert steering == {0, 15, -15, 3, 4, 5}
     assert {code for _, settings, code, _ in runs.submitted if settings == "long"} == {0, 4}
 
@@ -137,8 +139,8 @@ def test_trim_sample_takes_zero_and_trimmed_from_the_long_fit():
     sample = converged.trim_sample(Fits(residue=-6.2e-5, step=1.7e-5), 7)
     assert sample.zero == pytest.approx(-6.2e-5 + 1e-6)
     assert sample.trimmed == pytest.approx(-6.2e-5 + 4 * 1.7e-5 + 1e-6)
-    assert sample.held[0] == (converged.isolation.TRIM_POINT, sample.trimmed)
-    assert [point for point, _ in sample.held[1:]] == converged.isolation.EXTREMES
+    assert sample.held[0] == (feedthrough.TRIM_POINT, sample.trimmed)
+    assert [point for point, _ in sample.held[1:]] == feedthrough.EXTREMES
 
 
 def test_trim_sample_of_the_other_sign():
@@ -157,11 +159,11 @@ def test_held_values_are_those_of_the_kept_code_and_the_floor_is_held_with_the_l
     runs = FakeRuns(residue=-6.2e-5, step=1.7e-5, drift=1e-5)
     sample = converged.trim_sample(runs, 7)
     assert [value for _, value in sample.held[1:]] == pytest.approx([sample.search.value + 1e-5] * 4)
-    held = {settings for _, settings, _, point in runs.submitted if point != converged.isolation.TRIM_POINT}
+    held = {settings for _, settings, _, point in runs.submitted if point != feedthrough.TRIM_POINT}
     assert held == {"reference"}
     runs = FakeRuns(residue=3e-6, step=1.7e-5)
     converged.trim_sample(runs, 0)
-    held = {settings for _, settings, _, point in runs.submitted if point != converged.isolation.TRIM_POINT}
+    held = {settings for _, settings, _, point in runs.submitted if point != feedthrough.TRIM_POINT}
     assert held == {"long"}
 
 

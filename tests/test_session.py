@@ -12,8 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import isolation
-from fatmixer import spice, trim
+from fatmixer import feedthrough, spice, trim
 
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MODELS = PDK / "libs.tech" / "combined"
@@ -61,7 +60,7 @@ def sample(tmp_path_factory):
 def run_script(folder, environment, lines):
     """Python lines in a process of their own, because libngspice holds one session a process."""
     head = ["import pathlib, sys", f"sys.path[:0] = [{str(ROOT)!r}, {str(ROOT / 'benches')!r}]",
-            "import isolation", "from fatmixer import spice"]
+            "from fatmixer import feedthrough, spice"]
     return subprocess.run([sys.executable, "-c", "\n".join(head + lines)], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=600)
 
@@ -73,8 +72,8 @@ def test_session_and_plain_deck_give_the_same_mismatch_sample(sample):
     run = folder / "through_session"
     run.mkdir()
     done = run_script(run, environment, [
-        "bench = isolation.Bench(pathlib.Path('.'))",
-        f"settings = isolation.dataclasses.replace(isolation.TESTBENCH, stop={STOP!r})",
+        "bench = feedthrough.Bench(pathlib.Path('.'))",
+        f"settings = feedthrough.dataclasses.replace(feedthrough.TESTBENCH, stop={STOP!r})",
         "print(repr(bench.measure(0, 1.8, 27.0, settings)))",
     ])
     assert done.returncode == 0, done.stderr
@@ -83,16 +82,16 @@ def test_session_and_plain_deck_give_the_same_mismatch_sample(sample):
     run = folder / "plain"
     run.mkdir()
     environment = dict(environment, SIGNOFF_DIR=str(run))
-    settings = isolation.dataclasses.replace(isolation.TESTBENCH, stop=STOP)
-    saved = dict(isolation.os.environ)
-    isolation.os.environ.update(environment)
+    settings = feedthrough.dataclasses.replace(feedthrough.TESTBENCH, stop=STOP)
+    saved = dict(feedthrough.os.environ)
+    feedthrough.os.environ.update(environment)
     try:
-        deck_text = isolation.write_deck(run, settings).read_text().replace(".end\n", "")
+        deck_text = feedthrough.write_deck(run, settings).read_text().replace(".end\n", "")
     finally:
-        isolation.os.environ.clear()
-        isolation.os.environ.update(saved)
+        feedthrough.os.environ.clear()
+        feedthrough.os.environ.update(saved)
     record = run / "record.txt"
-    control = ["set num_threads=1"] + isolation.measure_commands(0, 1.8, 27.0, record, settings, settings)
+    control = ["set num_threads=1"] + feedthrough.measure_commands(0, 1.8, 27.0, record, settings, settings)
     deck = run / "plain.sp"
     deck.write_text(deck_text + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, env=environment,
@@ -100,7 +99,7 @@ def test_session_and_plain_deck_give_the_same_mismatch_sample(sample):
     assert done.returncode == 0, done.stdout[-2000:]
     assert "Compatibility modes selected: hs a" in done.stdout + done.stderr
     time, columns = trim.read_record(record)
-    plain = trim.feedthrough(time, columns[0], columns[1], isolation.F_LO, isolation.PERIODS)
+    plain = trim.feedthrough(time, columns[0], columns[1], feedthrough.F_LO, feedthrough.PERIODS)
 
     assert trim.iso_db(through_session) == pytest.approx(trim.iso_db(plain), abs=0.01)
     angle = math.degrees(cmath.phase(through_session / plain))
@@ -116,7 +115,7 @@ def test_session_refuses_a_deck_read_without_the_kit_mode(sample):
     done = run_script(run, environment, [
         "spice.KIT_MODE = ()",
         "try:",
-        "    isolation.Bench(pathlib.Path('.'))",
+        "    feedthrough.Bench(pathlib.Path('.'))",
         "except spice.SpiceError as error:",
         "    print('refused:', error)",
     ])

@@ -6,9 +6,11 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trimstats
+from fatmixer import feedthrough, trim
 
 HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n"
 
@@ -16,29 +18,29 @@ HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.
 def test_median_gain_is_not_the_median_of_the_gains():
     zero = [-76.0] * 3 + [-82.0] * 5 + [-88.0] * 3
     trimmed = [-90.0] * 3 + [-90.0] * 5 + [-101.0] * 3
-    assert trimstats.median_gain(zero, trimmed) == pytest.approx(8.0)
+    assert trim.median_gain(zero, trimmed) == pytest.approx(8.0)
 
 
 def test_median_gain_does_not_depend_on_order():
     zero = [-70.0, -80.0, -90.0]
     trimmed = [-95.0, -85.0, -100.0]
-    assert trimstats.median_gain(zero, trimmed) == pytest.approx(15.0)
-    assert trimstats.median_gain(zero[::-1], trimmed[::-1]) == pytest.approx(15.0)
+    assert trim.median_gain(zero, trimmed) == pytest.approx(15.0)
+    assert trim.median_gain(zero[::-1], trimmed[::-1]) == pytest.approx(15.0)
 
 
 def test_worse_after_trim_gives_a_negative_gain():
-    assert trimstats.median_gain([-90.0, -91.0, -92.0], [-80.0, -81.0, -82.0]) == pytest.approx(-10.0)
+    assert trim.median_gain([-90.0, -91.0, -92.0], [-80.0, -81.0, -82.0]) == pytest.approx(-10.0)
 
 
 def test_unequal_or_empty_lists_fail():
     with pytest.raises(ValueError):
-        trimstats.median_gain([-80.0, -81.0], [-90.0])
+        trim.median_gain([-80.0, -81.0], [-90.0])
     with pytest.raises(ValueError):
-        trimstats.median_gain([], [])
+        trim.median_gain([], [])
 
 
 def test_sample_header_switches_mismatch_on_and_sets_the_seed():
-    text = trimstats.sample_header(HEADER, 7)
+    text = feedthrough.sample_header(HEADER, 7)
     assert ".param MC_MM_SWITCH=1" in text
     assert ".param MC_MM_SWITCH=0" not in text
     assert ".option seed=7" in text
@@ -47,12 +49,12 @@ def test_sample_header_switches_mismatch_on_and_sets_the_seed():
 
 def test_sample_header_without_the_switch_fails():
     with pytest.raises(ValueError, match="MC_MM_SWITCH"):
-        trimstats.sample_header("* tt\n.option seed=1\n", 3)
+        feedthrough.sample_header("* tt\n.option seed=1\n", 3)
 
 
 def test_sample_header_without_a_seed_fails():
     with pytest.raises(ValueError, match="seed"):
-        trimstats.sample_header("* tt\n.param MC_MM_SWITCH=0\n", 3)
+        feedthrough.sample_header("* tt\n.param MC_MM_SWITCH=0\n", 3)
 
 
 SEARCH = ("trim_code = -3\nerror_bound = 2.000e-05\niso_zero_db = -77.125\niso_trim_db = -93.5\n"
@@ -60,35 +62,35 @@ SEARCH = ("trim_code = -3\nerror_bound = 2.000e-05\niso_zero_db = -77.125\niso_t
 
 
 def test_read_figures():
-    figures = trimstats.read_figures(SEARCH)
+    figures = feedthrough.read_figures(SEARCH)
     assert figures["trim_code"] == -3
     assert figures["error_bound"] == pytest.approx(2e-5)
     assert figures["residue_re"] == pytest.approx(-1.25e-4)
     assert figures["trimmed_im"] == pytest.approx(-2e-6)
 
 
-@pytest.mark.parametrize("name", trimstats.SEARCH_FIGURES)
+@pytest.mark.parametrize("name", feedthrough.SEARCH_FIGURES)
 def test_a_search_output_without_a_figure_fails(name):
     text = "\n".join(line for line in SEARCH.splitlines() if not line.startswith(name + " "))
     with pytest.raises(ValueError, match=f"{name} missing from the search output"):
-        trimstats.read_figures(text)
+        feedthrough.read_figures(text)
 
 
 def test_a_garbled_search_output_fails():
     with pytest.raises(ValueError, match="trimmed_re missing"):
-        trimstats.read_figures(SEARCH.replace("trimmed_re = 1.0e-06", "trimmed_re = 1.0e-06j"))
+        feedthrough.read_figures(SEARCH.replace("trimmed_re = 1.0e-06", "trimmed_re = 1.0e-06j"))
     with pytest.raises(ValueError, match="missing"):
-        trimstats.read_figures("sample 1: timestep too small\n")
+        feedthrough.read_figures("sample 1: timestep too small\n")
 
 
 def test_trim_rows_of_a_known_case_in_both_orders():
     # 1e-4 trimmed to 1e-6 with a 1e-5 bound gains 20 log(9e-5 / 1.1e-5) = 18.26 dB, and 3e-5 trimmed
     # to 2e-6 gains 20 log(2e-5 / 1.2e-5) = 4.44 dB
     zero, trimmed = [1e-4, 3e-5, 1e-4], [1e-6, 2e-6, 1e-6]
-    share, median = trimstats.trim_rows(zero, trimmed, 1e-5)
+    share, median = trim.trim_rows(zero, trimmed, 1e-5)
     assert share == pytest.approx(2 / 3)
     assert median == pytest.approx(20 * math.log10(9e-5 / 1.1e-5))
-    share, median = trimstats.trim_rows(zero[::-1], trimmed[::-1], 1e-5)
+    share, median = trim.trim_rows(zero[::-1], trimmed[::-1], 1e-5)
     assert share == pytest.approx(2 / 3)
     assert median == pytest.approx(20 * math.log10(9e-5 / 1.1e-5))
 
@@ -96,33 +98,33 @@ def test_trim_rows_of_a_known_case_in_both_orders():
 def test_trim_rows_take_medians_and_not_the_median_gain():
     # medians 5e-5 at code zero and 5e-6 after trim: 20 dB, while the samples gain 0, 20 and 40 dB
     zero, trimmed = [1e-4, 5e-5, 1e-5], [1e-6, 5e-6, 1e-5]
-    share, median = trimstats.trim_rows(zero, trimmed, 0.0)
+    share, median = trim.trim_rows(zero, trimmed, 0.0)
     assert median == pytest.approx(20.0)
     assert share == pytest.approx(2 / 3)
 
 
 def test_a_bound_larger_than_the_zero_code_value_shows_no_gain():
     zero, trimmed = [1e-4, 2e-6, 8e-5], [1e-6, 1e-7, 2e-6]
-    share, median = trimstats.trim_rows(zero, trimmed, 5e-6)
+    share, median = trim.trim_rows(zero, trimmed, 5e-6)
     assert share == pytest.approx(2 / 3)
     assert median == pytest.approx(20 * math.log10(7.5e-5 / 6e-6))
-    gain, hit = trimstats.isolation.trim_figures(2e-6, 1e-7, 5e-6)
+    gain, hit = trim.trim_figures(2e-6, 1e-7, 5e-6)
     assert gain == -math.inf and hit == 0
 
 
 def test_trim_rows_refuse_unpaired_values_and_a_bad_bound():
     with pytest.raises(ValueError):
-        trimstats.trim_rows([1e-4], [1e-6, 1e-6], 1e-6)
+        trim.trim_rows([1e-4], [1e-6, 1e-6], 1e-6)
     with pytest.raises(ValueError):
-        trimstats.trim_rows([], [], 1e-6)
+        trim.trim_rows([], [], 1e-6)
     with pytest.raises(ValueError, match="bound"):
-        trimstats.trim_rows([1e-4], [1e-6], math.nan)
+        trim.trim_rows([1e-4], [1e-6], math.nan)
     with pytest.raises(ValueError, match="bound"):
-        trimstats.trim_rows([1e-4], [1e-6], -1e-6)
+        trim.trim_rows([1e-4], [1e-6], -1e-6)
 
 
 def test_read_figures_of_a_zero_code_run():
-    figures = trimstats.read_figures("iso_zero_db = -80\nresidue_re = 1e-4\nresidue_im = 0\n",
+    figures = feedthrough.read_figures("iso_zero_db = -80\nresidue_re = 1e-4\nresidue_im = 0\n",
                                      ("iso_zero_db", "residue_re", "residue_im"))
     assert figures["residue_im"] == 0.0
 
@@ -130,20 +132,20 @@ def test_read_figures_of_a_zero_code_run():
 @pytest.mark.parametrize("text", ["", "trim_code = -7\n", "trim_code = -7\nerror_bound = n/a\n"])
 def test_missing_or_garbled_figures_fail(text):
     with pytest.raises(ValueError, match="missing"):
-        trimstats.read_figures(text)
+        feedthrough.read_figures(text)
 
 
 def test_seeds_are_those_of_the_signoff_samples():
-    seeds, workers = trimstats.settings({"TRIM_SAMPLES": "3", "TRIM_WORKERS": "2"})
+    seeds, workers = feedthrough.sample_settings({"TRIM_SAMPLES": "3", "TRIM_WORKERS": "2"})
     assert seeds == [1, 2, 3]
     assert workers == 2
-    seeds, _ = trimstats.settings({"TRIM_SAMPLES": "2", "TRIM_DRAW": "7"})
+    seeds, _ = feedthrough.sample_settings({"TRIM_SAMPLES": "2", "TRIM_DRAW": "7"})
     assert seeds == [70001, 70002]
 
 
 def test_settings_refuse_no_samples():
     with pytest.raises(ValueError):
-        trimstats.settings({"TRIM_SAMPLES": "0"})
+        feedthrough.sample_settings({"TRIM_SAMPLES": "0"})
 
 
 def test_principal_axes_of_a_known_cloud():
@@ -184,3 +186,62 @@ def test_set_gains_are_repeatable_and_need_enough_samples():
     assert trimstats.set_gains(zero, trimmed, sets=20) == pytest.approx(trimstats.set_gains(zero, trimmed, sets=20))
     with pytest.raises(ValueError):
         trimstats.set_gains(zero[:10], trimmed[:10])
+
+
+# the production search on the per-sample model, on synthetic residues
+
+LSB = complex(-1.7e-5, -1.5e-6)
+
+
+def synthetic_blocks(residues, device_terms=None):
+    """Blocks whose model is the residue plus the code times one LSB: base zero, the transfer the identity."""
+    from fatmixer import model, terms
+
+    sensitivities = {"pair": (complex(5e-2, 5e-3), (("m.pair", 1.0),))} if device_terms else {}
+    blocks_terms = model.SampleTerms(base=0j, sensitivities=sensitivities, along=1 + 0j, across=1j,
+                                     nominal_injection=0j)
+    injections = {seed: {code: residue + code * LSB for code in range(-15, 16)} for seed, residue in residues.items()}
+    deltas = {seed: dict(device_terms or {}) for seed in residues}
+    return terms.Blocks(blocks_terms, deltas, injections, [], 0.0)
+
+
+def test_model_trim_between_two_codes():
+    blocks = synthetic_blocks({1: -4.4 * LSB})
+    code, zero, trimmed = trimstats.trim_on_model(trimstats.sample_values(blocks, 1))
+    assert code == 4
+    assert zero == pytest.approx(-4.4 * LSB)
+    assert trimmed == pytest.approx(-0.4 * LSB)
+
+
+def test_model_trim_beyond_full_scale_keeps_full_scale():
+    blocks = synthetic_blocks({1: 20 * LSB})
+    code, _, trimmed = trimstats.trim_on_model(trimstats.sample_values(blocks, 1))
+    assert code == -15
+    assert trimmed == pytest.approx(5 * LSB)
+
+
+def test_model_trim_across_the_axis_keeps_code_zero():
+    residue = 3 * LSB * 1j
+    blocks = synthetic_blocks({1: residue})
+    code, zero, trimmed = trimstats.trim_on_model(trimstats.sample_values(blocks, 1))
+    assert code == 0 and trimmed == zero == pytest.approx(residue)
+
+
+def test_model_adds_each_device_term():
+    blocks = synthetic_blocks({1: 0j}, {"m.pair": 1e-3})
+    values = trimstats.sample_values(blocks, 1)
+    assert values[0] == pytest.approx(complex(5e-5, 5e-6))
+    assert values[2] == pytest.approx(complex(5e-5, 5e-6) + 2 * LSB)
+
+
+def test_model_without_a_device_of_a_term_fails():
+    blocks = synthetic_blocks({1: 0j}, {"m.other": 1e-3})
+    with pytest.raises(ValueError, match="m.pair"):
+        trimstats.sample_values(blocks, 1)
+
+
+def test_model_without_an_injection_code_fails():
+    blocks = synthetic_blocks({1: 0j})
+    del blocks.injections[1][7]
+    with pytest.raises(ValueError, match="no injection at code 7"):
+        trimstats.sample_values(blocks, 1)
