@@ -8,7 +8,8 @@ R12 come from the first review. Finding S1 comes from a second reading of the pl
 specification. Findings F1 to F7 come from a review of the first transistor-level cut, and each of them
 was measured on that circuit. Findings F8 to F11 come from a review of the signed-off drawn core, and
 were measured on its extraction. Findings F12 to F18 come from a review of the trim rows as CI judged
-them with the converged reference of run AA, and were measured on the extracted core.
+them with the converged reference of run AA, and were measured on the extracted core. Findings F19 to
+F21 come from a review of the plan for a model of each mismatch sample that holds the trim rows in CI.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +280,36 @@ them with the converged reference of run AA, and were measured on the extracted 
        the same settings on the same samples. Each figure in the README and the datasheet names the
        search whose code it holds.
      - run AL, README (Results)
+   * - F19
+     - A model fed by a static LO sweep, an AC run of the trim networks and mismatch-free transfers
+       leaves out the followers, the load heads, the termination and the quad's commutation timing,
+       about 1e-5 of the LO rms along the trim axis in the decomposition of doc/trim.md, whose terms
+       came from single runs at the testbench's tolerances and are not resolved.
+     - serious
+     - Every term is measured again on the extracted core with the device moved by plus and minus ten
+       sigma at abstol 1e-10 and the reference's other tolerances, taking the odd part: the pair, each
+       quad switch, each follower, each load resistor and the termination. The quad gate resistors,
+       which set the commutation's timing, are moved with the pair's offset as well, because their
+       term acts on the pair's imbalance (on sample 11 the pair with the gate resistors at three times
+       its draw read 2.2e-5 of the LO more than the two apart). The T networks are taken by AC runs
+       of the macro with each sample's own network values.
+     - trimstats in CI, ``make linearity`` (run AQ), ``make modelcheck`` (run AR)
+   * - F20
+     - A bound taken as the model's difference from the transistors leaves out the transistors' own
+       error (sample 5: a hit at 16.6 dB with a 1e-6 model difference, 11.2 dB once the transistors'
+       2e-6 is added), and a full-scale calibration at 32 ns carries 5e-6.
+     - serious
+     - The model's bound is its largest difference from ``make converged`` at the zero and kept codes
+       of the 11 samples plus that run's own bound b. The injection's transfer is calibrated by a
+       current in phase and in quadrature with the LO that moves the feedthrough by about 44 times the
+       full-scale injection; the trimstats testbench fails when it is less than 40 times.
+     - fatmixer/terms.py (the check), ``make modelcheck`` (run AR)
+   * - F21
+     - A bound measured once cannot follow a later circuit edit, and a guard run on one sample trips
+       with a probability near one half when an unseen term of 1.2 times the bound appears.
+     - serious
+     - The bound is written beside its constant (fatmixer/trim.py) with the run that measured it and a
+       digest of the circuits and layout sources, and a test fails when the sources' digest differs,
+       so that an edit runs ``make converged`` and ``make modelcheck`` again. No single-sample guard is
+       used.
+     - tests/test_trim.py (the digest), run AR

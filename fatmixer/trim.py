@@ -269,11 +269,12 @@ REQUIRED_DB = 12.0
 
 # the per-sample model's bound, taken off every zero-code value and added to every trimmed one in CI's
 # trimstats testbench: the largest difference of the model from make converged's long fits over the 11
-# samples at their zero and kept codes, plus make converged's own bound b (2.624e-6, run AN), rounded up;
-# measured by make modelcheck (run MODEL_BOUND_RUN) on the circuits and layout of MODEL_BOUND_DIGEST
-MODEL_BOUND = 1.0e-5
-MODEL_BOUND_RUN = "none"
-MODEL_BOUND_DIGEST = "none"
+# samples at their zero and kept codes (7.989e-6, sample 5 at its kept code +1), plus make converged's
+# own bound b (2.624e-6, run AN), 1.0613e-5, rounded up; measured by make modelcheck (run AR) on the
+# circuits and layout whose digest follows
+MODEL_BOUND = 1.07e-5
+MODEL_BOUND_RUN = "AR"
+MODEL_BOUND_DIGEST = "dbbbbfa72c97c137ac197ae28b9602ffa5d27757b7f3958c61e10a0792979af0"
 
 # the files whose edit changes the circuit that make converged and make modelcheck measured
 DESIGN_FILES = ("circuits/*.spice", "layout/fm_core.py", "layout/sizes.py", "layout/devices.tcl", "layout/annotate.py",

@@ -193,3 +193,13 @@ The specification asks for a planted circuit fault that moves a figure of the mo
 3. The bias replicas: the VLO drop resistor 64, 23 or 11.5 um long instead of 46 um, -3.7 to -6.4 dBm, and the VRF replica's resistor 50 or 75 um long instead of 25 um, -6.2 to +0.5 dBm (estimates at ss and tt).
 
 The starved tail of attempt 1 fails model_agreement (at tt the model gives -9.0 dB and the transistors -19.8 dB), but its quad transient and its conversion transient take 10 to 15 minutes each, against about one minute for the designed circuit, so three corners would take CI past its budget. The VLO slip of attempt 3, run through the whole model testbench, fails model_agreement at normal speed: with the drop resistor 23 um long, VLO and the quad source nodes sit lower, the pair's Gm at ss falls from 5.72 to 4.08 mS as its drains near triode, and the model gives 7.37 dB against the transistors' 10.00 dB, 2.63 dB apart. The model's block runs take the pair and the quad apart, and at that edge they no longer describe the two together. This slip is the planted fault (tests/faults/low_vlo.patch, caught by model_agreement at ss), and the IIP3 row's margin of 6 dB or more over every slip tried is recorded here.
+
+## The per-sample model of the trim rows
+
+CI takes trim_gain and trim_median from a model of each of signoff's 11 samples (benches/trimstats.py, fatmixer/terms.py), with a bound measured against the long fits of `make converged` (run AN, fatmixer/converged.csv). The review's rule is that the model's largest difference plus run AN's own bound b (2.624e-6) must leave both rows met on run AN's figures, about 2.9e-6 of headroom for the difference. Three attempts were recorded, each on the extracted core at tt, 1.8 V and 27 C.
+
+1. A linear model (run AP, samples 4, 5 and 11 only): the mismatch-free long fit at code zero, the odd part of plus and minus ten sigma of each pair transistor, quad switch, follower, load resistor and the termination at abstol 1e-10, and the T networks' injection by AC with each sample's own network values, carried to the IF pins by a transfer calibrated with an imposed current in phase and in quadrature. Largest difference 7.6e-6 (sample 11 at its kept code; sample 4 within 2.8e-6). Amplified draws (every device of a group at plus and minus three times the sample's draw, run AP) showed what was missing: on sample 11 the pair with the quad gate resistors read 2.2e-5 of the LO more, at three times the draw, than the two apart. The gate resistors set the timing of the commutation, and that timing acts on the pair's imbalance, a product of two draws that no single-device term holds.
+2. The quad gate resistors as terms of their own and crossed with the pair's offset, from four runs each at plus and minus ten sigma of the gate resistor and of the pair (run AR, all 11 samples, `make modelcheck`). Sample 11 came to 2.8e-6 at code zero, and the model's search kept the transistors' code on all 11 samples, but the largest difference stayed at 8.0e-6 (sample 5, 7.6e-6 at code zero). Over the 11 samples the zero-code differences share an offset of +2.9e-6 in quadrature (the kept codes +3.7e-6), and what remains of sample 5 lies along the trim axis (-5.8e-6).
+3. ATTEMPT3
+
+Two measurements bound what any such comparison can show. A sample's draw carried into the mismatch-free deck by alter reads back to 15 digits (tests/test_draw.py), yet the carried deck of sample 5, run with the same long fit as run AN, read 2.7e-6 from run AN's value of the same sample: a 1e-15 change of the values moves the step control and the long fit's error with it, so each long fit, the model's base among them, is good to about 2.7e-6 and no better. The linearity check (`make linearity`, run AQ) ran each term at 3 and 10 sigma at the reference's tolerances, whose 24-period fits are good to about 5e-6 a run, so at 3 sigma it resolves the pair's slope to about 2 % and none of the smaller terms; the two pair transistors' slopes read 8.5 % and 9.1 % apart, mostly in phase.
