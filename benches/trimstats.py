@@ -1,18 +1,21 @@
 #!/usr/bin/env python3
-"""The trim rows by the per-sample model: each of the 11 mismatch samples trimmed by the production search
-on its model, at 1.8 V and 27 C, with the model's bound taken off every zero-code value and added to
-every trimmed one.
+"""The trim rows at 1.8 V and 27 C over the mismatch samples, each gain with a bound on both sides.
 
-The model's terms come from block runs of the mismatch-free circuit at the corner (fatmixer/terms.py)
-and each sample's own draw, read at an operating point of its deck; no transient of a sample is run.
-With --compare TABLE the model is set beside the transistors' figures of make converged.
+In CI: the isolation testbench's search on each sample at its own settings, with its error bound.
+With --model (make modelcheck): each sample trimmed by the production search on its per-sample model,
+whose terms come from block runs of the mismatch-free circuit at the corner (fatmixer/terms.py) and
+whose only input from a sample is its draw, read at an operating point of its deck, with the model's
+bound; with --compare TABLE the model is set beside the transistors' figures of make converged. The
+model's block runs cost about 80 CPU minutes, past what CI can add (README, Testbenches).
 """
 
 import math
 import os
 import pathlib
 import statistics
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -97,7 +100,7 @@ def compare(blocks, seeds, path):
     print(f"compared with run {run}")
 
 
-def main():
+def model_main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
@@ -129,6 +132,78 @@ def main():
     print(f"model_cpu_s = {blocks.cpu:.0f}")
     if "--compare" in sys.argv[1:]:
         compare(blocks, seeds, ROOT / sys.argv[sys.argv.index("--compare") + 1])
+
+
+REQUIRED_DB = trim.REQUIRED_DB
+
+
+def run_sample(folder, header, seed, option):
+    run = folder / f"sample_{seed:06d}"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "header.spice").write_text(feedthrough.sample_header(header, seed))
+    environment = dict(os.environ, SIGNOFF_HEADER=str(run / "header.spice"), SIGNOFF_DIR=str(run))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "isolation.py"), option],
+                          env=environment, capture_output=True, text=True)
+    (run / "search.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"sample {seed}: {done.stderr.strip()}")
+    return done.stdout
+
+
+def search_main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    seeds, workers = feedthrough.sample_settings(os.environ)
+    zero_only = os.environ.get("TRIM_ZERO_ONLY", "0") == "1"
+    option = "--zero-only" if zero_only else "--search-only"
+    names = ("iso_zero_db", "residue_re", "residue_im") if zero_only else feedthrough.SEARCH_FIGURES
+
+    with ThreadPoolExecutor(workers) as pool:
+        outputs = list(pool.map(lambda seed: run_sample(folder, header, seed, option), seeds))
+    results = [feedthrough.read_figures(text, names) for text in outputs]
+
+    residues = [complex(figures["residue_re"], figures["residue_im"]) for figures in results]
+    major, minor, axis = principal_axes(residues)
+    print(f"residue_major_db = {20 * math.log10(major):.3f}")
+    print(f"residue_minor_db = {20 * math.log10(minor):.3f}")
+    print(f"residue_minor_ratio = {minor / major:.4f}")
+    print(f"residue_axis_deg = {axis:.2f}")
+    print(f"residue_median_db = {statistics.median(f['iso_zero_db'] for f in results):.3f}")
+    if zero_only:
+        for seed, figures in zip(seeds, results):
+            print(f"sample {seed}: zero {figures['iso_zero_db']:.2f} dB")
+        return
+
+    # each gain with the testbench's error bound taken off the zero-code value and added to the trimmed one
+    bounds = {figures["error_bound"] for figures in results}
+    if len(bounds) != 1:
+        raise ValueError(f"the samples carry different error bounds: {sorted(bounds)}")
+    bound = bounds.pop()
+    zero = [complex(f["residue_re"], f["residue_im"]) for f in results]
+    trimmed = [complex(f["trimmed_re"], f["trimmed_im"]) for f in results]
+    for seed, figures, z, t in zip(seeds, results, zero, trimmed):
+        gain = trim.trim_figures(z, t, bound)[0]
+        print(f"sample {seed}: zero {abs(z):.3e} ({trim.iso_db(z):.2f} dB), code {figures['trim_code']:+.0f}, "
+              f"trimmed {abs(t):.3e} ({trim.iso_db(t):.2f} dB), gain with the bound {trim.gain_text(gain)}")
+    print(f"error_bound = {bound:.3e}")
+    share, median = trim.trim_rows(zero, trimmed, bound)
+    print(f"trim_hit_share = {share:.4f}")
+    print(f"trim_median_gain_db = {median:.3f}")
+    if len(seeds) > SET_SIZE:
+        zero_db = [trim.iso_db(trim.bounded_zero(z, bound)) for z in zero]
+        trimmed_db = [trim.iso_db(trim.bounded(t, bound)) for t in trimmed]
+        gains = set_gains(zero_db, trimmed_db)
+        # no interpolation between percentiles, because a sample that shows no gain is minus infinity
+        print(f"set_gain_p10_db = {np.percentile(gains, 10, method='inverted_cdf'):.3f}")
+        print(f"set_gain_p50_db = {np.percentile(gains, 50, method='inverted_cdf'):.3f}")
+        print(f"set_share_12db = {np.mean(gains >= REQUIRED_DB):.4f}")
+
+
+def main():
+    if "--model" in sys.argv[1:]:
+        model_main()
+    else:
+        search_main()
 
 
 if __name__ == "__main__":

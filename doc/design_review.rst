@@ -290,10 +290,12 @@ F21 come from a review of the plan for a model of each mismatch sample that hold
        sigma at abstol 1e-10 and the reference's other tolerances, taking the odd part: the pair, each
        quad switch, each follower, each load resistor and the termination. The quad gate resistors,
        which set the commutation's timing, are moved with the pair's offset as well, because their
-       term acts on the pair's imbalance (on sample 11 the pair with the gate resistors at three times
-       its draw read 2.2e-5 of the LO more than the two apart). The T networks are taken by AC runs
-       of the macro with each sample's own network values.
-     - trimstats in CI, ``make linearity`` (run AQ), ``make modelcheck`` (run AR)
+       term acts on the pair's imbalance (on sample 11, the pair and the gate resistors moved together
+       to plus and minus three times their draw left an even part of 2.2e-5 of the LO, the pair alone
+       2.3e-6). The T networks are taken by AC runs of the macro with each sample's own network
+       values.
+     - ``make modelcheck`` (run AR; in CI in run AS, whose cost keeps it out of CI), ``make linearity``
+       (run AQ)
    * - F20
      - A bound taken as the model's difference from the transistors leaves out the transistors' own
        error (sample 5: a hit at 16.6 dB with a 1e-6 model difference, 11.2 dB once the transistors'
@@ -302,7 +304,7 @@ F21 come from a review of the plan for a model of each mismatch sample that hold
      - The model's bound is its largest difference from ``make converged`` at the zero and kept codes
        of the 11 samples plus that run's own bound b. The injection's transfer is calibrated by a
        current in phase and in quadrature with the LO that moves the feedthrough by about 44 times the
-       full-scale injection; the trimstats testbench fails when it is less than 40 times.
+       full-scale injection; the model's block runs fail when it is less than 40 times.
      - fatmixer/terms.py (the check), ``make modelcheck`` (run AR)
    * - F21
      - A bound measured once cannot follow a later circuit edit, and a guard run on one sample trips

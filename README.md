@@ -77,6 +77,10 @@ Every figure below names the run that made it and whether it comes from the extr
 | AN | `make converged` again on run AL's circuits and code, for the datasheet's isolation plot: every figure of run AL to the printed digit; 1238 CPU minutes summed over its runs, 3 hours 35 minutes on seven workers, with runs AM and AO sharing the cores for its first 55 and last 20 minutes; its log, simulator output, is not committed | 4a4d823, the working tree committed as e9575c9 with only documents changed |
 | AM | `bash .ci/run` on a fresh clone as in run AI, with both trim rows read from the trimstats testbench and every trim gain bounded on both sides, while run AN's seven workers shared the 8 cores; the CPU time of each testbench sampled from /proc by scripts/cputime.py | e9575c9 (the circuits and code of 4a4d823) |
 | AO | `bash .ci/run` on a fresh clone as in run AI, after the plot reader took the isolation testbench's no-gain line; run AN's last runs shared the cores for its first 20 minutes; every figure of run AM again. Its CPU sampler was started inside the clone, counted itself and was stopped, so it gave no figures (doc/design_notes.md, The CPU sampler watched itself) | f37a237 |
+| AP | session scripts calling fatmixer/terms.py's block runs on the extracted core at tt, samples 4, 5 and 11 (not a make target): the first linear per-sample model (attempt 1), every non-network or network device of a sample at plus and minus three times its draw, the pair with the quad, the bias, the loads and the gate resistors in turn (which found the gate resistors' term crossed with the pair), sample 5's draw carried into the mismatch-free deck with the long fit (read back to 15 digits, 2.7e-6 from run AN's value), the pair at ten sigma at the reference's tolerances and with a 64 ns fit, the mismatch-free long fit with the macro's ground moved, and the sinks' and bias resistors' terms of attempt 3 | 2bdbb97 and the working tree that became 7352a4d, run AN's circuits |
+| AQ | `make linearity`: every moved device of the per-sample model at 3 and 10 sigma at the reference's tolerances, 52 runs, 512 CPU minutes with run AR sharing the cores | the working tree that became 7352a4d |
+| AR | `make modelcheck`: the per-sample model of CI's trimstats testbench on signoff's 11 samples at tt, beside run AN's long fits at each sample's zero and kept codes (attempt 2); 80 CPU minutes of transient runs with run AQ sharing the cores | the working tree that became 7352a4d |
+| AS | `bash .ci/run` on a fresh clone as in run AI, on an otherwise idle machine, with both trim rows from the per-sample model; the CPU time of each testbench sampled by scripts/cputime.py | 6418b93 |
 
 In runs AJ, AK, AM and AO, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 15 of 18 rows met, and its three planted faults are caught (the model fault by model_agreement at every corner, 2.17 to 2.63 dB). The open rows are trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the transistors meet with long converged fits (run AL). Every figure that run AB gave is the same in runs AI, AJ, AK, AM and AO, except the two trim rows, which run AM takes with the bound on both sides of every gain.
 
@@ -163,7 +167,7 @@ make convert
 make test
 ```
 
-`make convert` runs `signoff sim signoff/fatmixer.toml convert --corner tt`, and `make test` runs `python3 -m pytest -q -p no:cacheprovider tests`. `make isolation`, `make powerdown`, `make wakeup`, `make trimpath` and `make bank` run the other testbenches at one corner (`CORNER=ss` or `CORNER=ff` selects another), after `make annotate` has drawn and extracted the core. `make core` signs off the drawn core, `make residue` runs the sensitivity testbench on the schematic, `make trimsets` runs the trim search on 96 samples at tt, `make sigma` the zero-code residue of the same samples alone, `make stress` two samples scaled at ff to a residue of 3.5 sigma, `make converged` the trim rows on the transistors with long converged fits, `make bound` the isolation procedure at converged settings beside the testbench's, and `make crossings` the short testbenches at the crossings of sweeps/crossings.toml. `make model` runs the model testbench at one corner, `make held` the held-trim comparison, `make twotone` the two-tone check at the three corners, `make logic` and `make flow` the decoder's testbench and its flow, and `make plots` the datasheet's plots from a sign-off folder and the converged, trimpath and held runs. `make ctrl` regenerates circuits/fm_ctrl.spice from the RTL, and `make gmid` regenerates the gm/ID tables in doc/gmid.
+`make convert` runs `signoff sim signoff/fatmixer.toml convert --corner tt`, and `make test` runs `python3 -m pytest -q -p no:cacheprovider tests`. `make isolation`, `make powerdown`, `make wakeup`, `make trimpath` and `make bank` run the other testbenches at one corner (`CORNER=ss` or `CORNER=ff` selects another), after `make annotate` has drawn and extracted the core. `make core` signs off the drawn core, `make residue` runs the sensitivity testbench on the schematic, `make trimsets` runs the trim search on 96 samples at tt, `make sigma` the zero-code residue of the same samples alone, `make stress` two samples scaled at ff to a residue of 3.5 sigma, `make converged` the trim rows on the transistors with long converged fits, `make modelcheck` CI's per-sample model beside those fits (fatmixer/converged.csv, generated from run AN's log by scripts/converged_figures.py), `make linearity` the model's terms at 3 and 10 sigma, `make bound` the isolation procedure at converged settings beside the testbench's, and `make crossings` the short testbenches at the crossings of sweeps/crossings.toml. `make model` runs the model testbench at one corner, `make held` the held-trim comparison, `make twotone` the two-tone check at the three corners, `make logic` and `make flow` the decoder's testbench and its flow, and `make plots` the datasheet's plots from a sign-off folder and the converged, trimpath and held runs. `make ctrl` regenerates circuits/fm_ctrl.spice from the RTL, and `make gmid` regenerates the gm/ID tables in doc/gmid.
 
 ## Sign-off
 
@@ -179,12 +183,14 @@ The tools are ngspice 45 with libngspice (the isolation testbenches hold one ses
 |---|---|---|---|---|
 | convert | RF at -30 dBm available and LO at 0 dBm for 200 ns, single-bin DFT over the last 10 MHz period; also supply power and the headroom of tail, pair and quad | 3 corners, codes 0, 15 and 31 | 66 to 139 s | 39.3 |
 | isolation | RF off, trim search at 1.8 V and 27 C, then the held code at the corner and at the four supply and temperature extremes, 32 ns runs with an 8 ps step in one ngspice session, each phasor fitted over the last 24 LO periods; every trimmed and held value with the testbench's error bound at the corner added | 11 samples at each corner, and the mismatch-free circuit at tt | 52 to 89 s | 52.9 |
-| trimstats | the trim search of the same 11 samples at tt, one process a core, for the median gain; with TRIM_SAMPLES it also gives the residue's axes and the gain over random sets | once at tt | 115 s on 8 cores | 10.2 |
+| trimstats | the trim rows by the model of each of the 11 samples at tt (doc/model.md, Per-sample feedthrough): the samples' draws read at an operating point, the model's block runs of the mismatch-free core (the long fit at code zero, 30 runs at plus and minus ten sigma of a device or of a calibration current, one AC run of the macro for each sample), the production search on each sample's model, and the rows with the model's bound on both sides | once at tt | TRIMSTATS_TIME | TRIMSTATS_CPU |
 | powerdown | PD high for 300 ns from starts at VSS and at VDD, with the LO applied and absent, IBIAS fed through a pfet mirror | 3 corners, and the planted fault | 112 to 122 s | 7.7, and 8.4 for the planted fault |
 | wakeup | PD released at 100 ns, 10 MHz IF envelope over 1.4 us with a 20 ps step | 3 corners | 292 to 335 s | 24.4 |
 | trimpath | injected phasor of the trim pairs against code, mismatch-free, at 1.8 V and 27 C | by hand (`make trimpath`) | about 1.5 minutes | not in CI |
 | stress | two samples scaled at ff to a residue of 3.5 sigma, trimmed and held | by hand (`make stress`) | about 2 minutes | not in CI |
 | converged | the trim search at the reference's settings, the zero and kept codes again with a 96-period fit at a 64 ns stop, the kept code held at the four extremes, and the convergence check of the long fit on samples 11, 4 and 5 | by hand (`make converged`), every sample and the mismatch-free circuit at tt | 1826 CPU minutes, about 115 a sample and 333 for the check, 4.4 hours on seven workers (run AL); 1238 CPU minutes, 3.6 hours, with less sharing (run AN) | not in CI |
+| modelcheck | the trimstats testbench's model beside make converged's long fits of the 11 samples at their zero and kept codes, the model's difference and bound | by hand (`make modelcheck`) | 80 CPU minutes, 32 minutes on five workers with run AQ sharing the cores (run AR) | not in CI |
+| linearity | each moved device of the model at plus and minus 3 and 10 sigma at the reference's tolerances | by hand (`make linearity`) | 512 CPU minutes, 94 minutes on six workers with run AR and run AP's scripts sharing the cores (run AQ) | not in CI |
 | bound | the isolation procedure at the reference's settings, each run repeated at the testbench's; the tighter and longer checks and three cheaper arrangements on three samples at tt | by hand (`make bound`), every sample at tt, the three largest residues at ss and ff | about 50 CPU minutes a sample, 25 a check run (run AA) | not in CI |
 | bank | the four T networks alone in an AC analysis at 2.41 GHz, every signed code, 200 mismatch draws on two processes | by hand (`make bank`) | about 1 minute | not in CI |
 | residue | the zero-code residue for one sigma of each mismatch source, on the schematic | by hand (`make residue`) | 23 minutes, 45 CPU minutes (run before the 8 ps step) | not in CI |
@@ -199,7 +205,7 @@ Times are wall-clock seconds with every core busy, taken from the times of each 
 ## Design documents
 
 - doc/datasheet.md describes the macro for a designer who integrates it, with its plots in doc/plots, generated by scripts/plots.py.
-- doc/model.md describes the behavioural model, its block runs, its agreement with the transistors, the two-tone check and the held trim.
+- doc/model.md describes the behavioural model, its block runs, its agreement with the transistors, the two-tone check, the per-sample feedthrough model that holds the trim rows in CI, and the held trim.
 - doc/design_review.rst holds the review of the plan, its findings and the run that covers each.
 - doc/design_notes.md holds the design failures met so far, with their causes and fixes.
 - doc/trim.md describes the trim network and its bank, the contact heads, the residue and the range, the decomposition of the residue, the numerical floor of the isolation transient, and the trim procedure.

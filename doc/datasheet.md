@@ -80,9 +80,10 @@ Isolation is the differential LO fundamental at the IF pins over that at the LO 
 | After trim, held, worst, CI testbench with its error bound | -80.1 dB | -85.5 dB | -78.0 dB | E | AM |
 | Median gain of the trim, bound on both sides (trim_median) | 16.0 dB | | | E | AL |
 | Samples gaining 12 dB, bound on both sides (trim_gain) | 9 of 11 | | | E | AL |
+| Median gain and samples gaining 12 dB, per-sample model with its bound on both sides | 10.1 dB, 1 of 11 | | | M | AS |
 | Mismatch-free circuit after trim, held, worst | -105.2 dB | | | E | AL |
 
-At tt the median gain is 19.3 dB without the bound. Run AN repeated run AL on the same circuits and gave the same figures; the plot of the samples below is drawn from runs AN and AM. The reference of run AA took the 11 samples of signoff's mismatch run at tt and the three with the largest residue at ss and at ff. In CI, with the error bound of its testbench, the trim gain (trim_median, trim_gain) and the mismatch-free floor cannot be shown and stand open (README, Results).
+At tt the median gain is 19.3 dB without the bound. Run AN repeated run AL on the same circuits and gave the same figures; the plot of the samples below is drawn from runs AN and AM. The reference of run AA took the 11 samples of signoff's mismatch run at tt and the three with the largest residue at ss and at ff. The trim gain figures above are the transistors' (E, `make converged`). The model of each sample (M, doc/model.md, Per-sample feedthrough), with its bound of 1.07e-5 of the LO (its largest difference from run AN's long fits, 7.99e-6, plus their own 2.62e-6, run AR) on both sides of every gain, gives 0.09 and 10.1 dB, so both rows stand open after three recorded attempts; it runs in `make modelcheck`, because its block runs would take CI past its CPU budget (run AS). The model alone gives 9 of 11 samples and 21.3 dB, and keeps the transistors' code on every sample. The mismatch-free floor cannot be shown in CI with its testbench's bound and stands open as well (README, Results).
 
 ## Trim
 

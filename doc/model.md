@@ -1,6 +1,6 @@
 # Behavioural model
 
-fatmixer/model.py describes the mixer by four figures: conversion gain, two-tone IIP3, the DSB noise figure and the LO-to-IF feedthrough against signed trim code. Its parameters are figures of block runs that the model testbench (benches/model.py, `make model`) makes at one corner on the extracted core, through signoff's header and netlist. The same testbench then runs its own whole-circuit conversion transient, so that the model's gain can be held against the transistors' at the same corner (model_agreement). Every block run is a plain ngspice deck in the run's folder, so each can be rerun by hand.
+fatmixer/model.py describes the mixer by four figures: conversion gain, two-tone IIP3, the DSB noise figure and the LO-to-IF feedthrough against signed trim code. Its parameters are figures of block runs that the model testbench (benches/model.py, `make model`) makes at one corner on the extracted core, through signoff's header and netlist. The same testbench then runs its own whole-circuit conversion transient, so that the model's gain can be held against the transistors' at the same corner (model_agreement). Every block run is a plain ngspice deck in the run's folder, so each can be rerun by hand. The trim rows have a model of each mismatch sample as well (Per-sample feedthrough, below), which `make modelcheck` runs.
 
 ## Block runs
 
@@ -93,6 +93,44 @@ The cross path against code at tt, beside the injection that the trimpath testbe
 | -15 | 2.507e-4 | 11.1 | 2.519e-4 | 4.9 |
 
 The magnitudes agree within 0.5 %. The model's angle lies 6 degrees ahead of the transient's at every code, because the feed run takes the IF node's impedance at f_LO with the quad at rest, while in the transient the quad's switches move it through the LO cycle. The held-trim prediction below uses ratios of the cross path between points, in which this offset cancels.
+
+## Per-sample feedthrough (the trim rows)
+
+The trimstats testbench with --model (benches/trimstats.py, `make modelcheck`) takes trim_gain and trim_median from a model of each of signoff's 11 samples at tt, 1.8 V and 27 C, because no transient that CI can afford resolves a trimmed residue near 5e-6 of the LO (doc/trim.md, Converged reference). It was built to hold both rows in CI, but its block runs cost 79 CPU minutes, and CI with it took 262 CPU minutes (run AS), past the budget of 200, so CI keeps the isolation testbench's search and the model is a make target. A sample's feedthrough at a signed code is the phasor sum (fatmixer/model.py, sample_feedthrough)
+
+    F(c) = F0 + sum over terms S_k d_k + (a_g + x_g u) d_g + A Re(D(c) - D0) + B Im(D(c) - D0)
+
+where F0 is the mismatch-free circuit's value at code zero, each S_k the feedthrough per unit of one device's draw d_k (V of threshold or ohm), u half the difference of the two pair thresholds, a_g and x_g the quad gate resistors' own term and their term crossed with the pair's offset, D(c) the differential current that the four T networks inject into the IF nodes at code c with the sample's own network values, D0 the mismatch-free networks' at code zero, and A and B the transfer of that current to the IF pins. Every term comes from a block run of the mismatch-free extracted core at the corner (fatmixer/terms.py), and each sample enters only through its draw, read at an operating point of its own deck (fatmixer/draw.py); no transient of a sample is run.
+
+| Term | Block run | Settings |
+|---|---|---|
+| F0 | the mismatch-free circuit at code zero | the reference's tolerances, 96-period fit at a 64 ns stop |
+| S_k of each pair transistor, quad switch, follower, load resistor and the termination | the device moved by plus and minus ten sigma of the kit's law; the odd part over twice the step | reltol 1e-6, vntol 1e-9, abstol 1e-10, chgtol 1e-18, 24 periods at 32 ns |
+| a_g, x_g of the two quad gate resistors | the resistor and the pair's offset each at plus and minus ten sigma, four runs a resistor | as above |
+| A, B | a current of 4.5e-4 A peak into each IF node, in phase and in quadrature with the LO, each at plus and minus | as above |
+| D(c) | AC at 2.41 GHz of the whole macro with its IF nodes held at AC ground, the code set at the pins, every signed code, with the sample's draw of the network devices | 1 pA nudge into each MID, both signs averaged |
+
+The load resistors' head and body elements take one sensitivity, because they are in series, and the three termination resistors one, scaled by the square of the ratio of their resistances, because they are in parallel. The calibration moves the feedthrough by about 1.1e-2 of the LO, 44 times the full-scale injection, and the block runs fail when it is less than 40 times, so that its own error (about 5e-6 a run) stays under 5e-4 of the transfer (doc/design_review.rst, F20). The transfer is not one complex number: a current in quadrature reaches the pins with 1.013 times the gain of one in phase, 91.9 degrees later. At tt (run AR) the pair transistors give 5.33e-4 and 5.28e-4 of the LO at ten sigma, the quad switches 1.1e-5 to 1.9e-5, the followers 4.4e-6 and 1.1e-6, the load resistors 3.9e-6 and 7.7e-6, the termination 3.1e-6, and the gate resistors 4.5e-6 and 7.1e-6 alone and 7.2e-5 and 7.0e-5 with the pair at ten sigma as well.
+
+The model beside the transistors' long fits of `make converged` (run AN) on the 11 samples, from `make modelcheck` (run AR):
+
+| Sample | Zero code, model | Zero code, transistors | Difference | Kept code, model's search | Kept code, transistors' search | At the transistors' kept code, model | Transistors | Difference |
+|---|---|---|---|---|---|---|---|---|
+| 1 | -83.57 dB | -83.22 dB | 5.79e-06 | -4 (-105.39 dB) | -4 | -105.39 dB | -120.53 dB | 5.72e-06 |
+| 2 | -84.11 dB | -84.37 dB | 5.43e-06 | -4 (-100.08 dB) | -4 | -100.08 dB | -101.11 dB | 3.45e-06 |
+| 3 | -83.86 dB | -83.69 dB | 1.36e-06 | +4 (-109.17 dB) | +4 | -109.17 dB | -107.70 dB | 1.60e-06 |
+| 4 | -83.05 dB | -82.93 dB | 2.71e-06 | -4 (-99.22 dB) | -4 | -99.22 dB | -103.40 dB | 4.18e-06 |
+| 5 | -96.61 dB | -94.35 dB | 7.55e-06 | +1 (-105.81 dB) | +1 | -105.81 dB | -110.86 dB | 7.99e-06 |
+| 6 | -86.80 dB | -86.89 dB | 1.52e-06 | +3 (-106.72 dB) | +3 | -106.72 dB | -103.64 dB | 3.05e-06 |
+| 7 | -92.72 dB | -91.88 dB | 2.89e-06 | -1 (-104.15 dB) | -1 | -104.15 dB | -103.32 dB | 2.92e-06 |
+| 8 | -84.14 dB | -84.49 dB | 3.56e-06 | -4 (-98.73 dB) | -4 | -98.73 dB | -101.60 dB | 5.55e-06 |
+| 9 | -86.71 dB | -87.04 dB | 1.79e-06 | -3 (-108.68 dB) | -3 | -108.68 dB | -105.28 dB | 2.17e-06 |
+| 10 | -82.58 dB | -83.10 dB | 6.39e-06 | +4 (-101.38 dB) | +4 | -101.38 dB | -103.51 dB | 5.61e-06 |
+| 11 | -79.66 dB | -79.55 dB | 2.82e-06 | -6 (-106.39 dB) | -6 | -106.39 dB | -113.76 dB | 4.50e-06 |
+
+The model's search keeps the transistors' code on every sample. The largest difference is 7.99e-6 (sample 5 at its kept code), the model's bound is that plus run AN's b, 1.07e-5, and with it on both sides of every gain the model gives trim_gain 0.09 and trim_median 10.13 dB, both unmet; without the bound it gives 0.82 and 21.3 dB, and with b alone 0.82 and 17.5 dB, against the transistors' 0.82 and 15.97 dB (run AL). The zero-code differences share an offset of +2.9e-6 in quadrature (+3.7e-6 at the kept codes), and two long fits of one sample that differ only by 1e-15 of their values read 2.7e-6 apart, so the differences are about the long fits' own scatter (doc/design_notes.md, The per-sample model of the trim rows). Run AR took 80 CPU minutes of transient runs, 27 of them the long fit of F0, with the linearity run sharing the cores.
+
+`make linearity` (run AQ) ran every moved device at 3 and 10 sigma at the reference's tolerances (abstol 1e-12, 24 periods at 32 ns, 512 CPU minutes). The pair transistors' odd parts per sigma read 5.43e-5 and 5.34e-5 at 3 sigma against 5.30e-5 and 5.29e-5 at 10 sigma, 8.5 and 9.1 % apart, mostly in phase; a 24-period fit at these settings is good to about 5e-6, 2 % of the pair's slope at 3 sigma, so the check resolves the pair and not the smaller terms, whose slopes at 3 sigma (0.2e-6 to 2.2e-6 a sigma) are as large as that error.
 
 ## Held trim
 

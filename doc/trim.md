@@ -168,7 +168,7 @@ None comes within the aim of 3e-6. Moving the macro's ground to the IF common mo
 
 ### Error bound
 
-CI keeps the testbench. Every trimmed and held value that the isolation testbench prints is the magnitude of the measured feedthrough plus the testbench's largest error against the reference at that corner over the zero-code, trimmed and held runs of run AA (isolation.py, ERROR_BOUND; the full-scale codes, which only steer the search, are left out): 4.9e-5 of the LO at tt, 2.3e-5 at ss and 3.8e-5 at ff, rounded up from 4.87e-5, 2.25e-5 and 3.76e-5. A trim gain is taken with the bound on both sides, 20 log((|z| - b) / (|t| + b)) for a zero-code value z, a trimmed value t and a bound b, because either value may be off by b. Where the bound is as large as the zero-code value, that value may be nothing and the sample shows no gain. The trimstats testbench takes trim_hit_share and the median gain the same way, from the bounded zero-code and trimmed values of every sample. A corner that the reference did not run, such as the crossings, takes the largest of the three. The mismatch-free circuit has its own bound, 1.1e-5 (1.06e-5 measured, at its neighbouring codes; 4.1e-6 at code zero), because its symmetry cancels most of the error.
+CI keeps the testbench. Every trimmed and held value that the isolation testbench prints is the magnitude of the measured feedthrough plus the testbench's largest error against the reference at that corner over the zero-code, trimmed and held runs of run AA (isolation.py, ERROR_BOUND; the full-scale codes, which only steer the search, are left out): 4.9e-5 of the LO at tt, 2.3e-5 at ss and 3.8e-5 at ff, rounded up from 4.87e-5, 2.25e-5 and 3.76e-5. A trim gain is taken with the bound on both sides, 20 log((|z| - b) / (|t| + b)) for a zero-code value z, a trimmed value t and a bound b, because either value may be off by b. Where the bound is as large as the zero-code value, that value may be nothing and the sample shows no gain. The trimstats testbench takes trim_hit_share and the median gain the same way, from the bounded zero-code and trimmed values of every sample, and with --model (`make modelcheck`) on a model of each sample with the model's own bound (doc/model.md, Per-sample feedthrough), which is too costly for CI. A corner that the reference did not run, such as the crossings, takes the largest of the three. The mismatch-free circuit has its own bound, 1.1e-5 (1.06e-5 measured, at its neighbouring codes; 4.1e-6 at code zero), because its symmetry cancels most of the error.
 
 ### Figures
 
