@@ -46,7 +46,7 @@ WORKERS ?= 8
 converged: ctrl annotate
 	TRIM_WORKERS=$(WORKERS) signoff sim $(CONFIG) converged --corner tt --samples 0 --out build/converged/trim
 
-# the per-sample model that CI's trimstats runs, beside make converged's figures (fatmixer/converged.csv)
+# the per-sample model (trimstats --model), beside make converged's figures (fatmixer/converged.csv)
 modelcheck: ctrl annotate
 	TRIM_WORKERS=$(WORKERS) signoff sim $(CONFIG) modelcheck --corner tt --samples 0 --out build/modelcheck
 

@@ -267,8 +267,8 @@ def search(measure, full_scale=FULL_SCALE):
 
 REQUIRED_DB = 12.0
 
-# the per-sample model's bound, taken off every zero-code value and added to every trimmed one in CI's
-# trimstats testbench: the largest difference of the model from make converged's long fits over the 11
+# the per-sample model's bound, taken off every zero-code value and added to every trimmed one by the
+# trimstats testbench with --model: the largest difference of the model from make converged's long fits over the 11
 # samples at their zero and kept codes (7.989e-6, sample 5 at its kept code +1), plus make converged's
 # own bound b (2.624e-6, run AN), 1.0613e-5, rounded up; measured by make modelcheck (run AR) on the
 # circuits and layout whose digest follows

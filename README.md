@@ -79,18 +79,19 @@ Every figure below names the run that made it and whether it comes from the extr
 | AO | `bash .ci/run` on a fresh clone as in run AI, after the plot reader took the isolation testbench's no-gain line; run AN's last runs shared the cores for its first 20 minutes; every figure of run AM again. Its CPU sampler was started inside the clone, counted itself and was stopped, so it gave no figures (doc/design_notes.md, The CPU sampler watched itself) | f37a237 |
 | AP | session scripts calling fatmixer/terms.py's block runs on the extracted core at tt, samples 4, 5 and 11 (not a make target): the first linear per-sample model (attempt 1), every non-network or network device of a sample at plus and minus three times its draw, the pair with the quad, the bias, the loads and the gate resistors in turn (which found the gate resistors' term crossed with the pair), sample 5's draw carried into the mismatch-free deck with the long fit (read back to 15 digits, 2.7e-6 from run AN's value), the pair at ten sigma at the reference's tolerances and with a 64 ns fit, the mismatch-free long fit with the macro's ground moved, and the sinks' and bias resistors' terms of attempt 3 | 2bdbb97 and the working tree that became 7352a4d, run AN's circuits |
 | AQ | `make linearity`: every moved device of the per-sample model at 3 and 10 sigma at the reference's tolerances, 52 runs, 512 CPU minutes with run AR sharing the cores | the working tree that became 7352a4d |
-| AR | `make modelcheck`: the per-sample model of CI's trimstats testbench on signoff's 11 samples at tt, beside run AN's long fits at each sample's zero and kept codes (attempt 2); 80 CPU minutes of transient runs with run AQ sharing the cores | the working tree that became 7352a4d |
-| AS | `bash .ci/run` on a fresh clone as in run AI, on an otherwise idle machine, with both trim rows from the per-sample model; the CPU time of each testbench sampled by scripts/cputime.py | 6418b93 |
+| AR | `make modelcheck`: the per-sample model (the trimstats testbench with --model, as CI then ran it) on signoff's 11 samples at tt, beside run AN's long fits at each sample's zero and kept codes (attempt 2); 80 CPU minutes of transient runs with run AQ sharing the cores | the working tree that became 7352a4d |
+| AS | `bash .ci/run` on a fresh clone as in run AI, on an otherwise idle machine, with both trim rows from the per-sample model in the trimstats testbench (trim_gain 0.0909, trim_median 10.127 dB): exit 0, 50.2 minutes and 262 CPU minutes, past the budget of 200, 79 of them the model's block runs; so the model left CI (doc/design_notes.md, The per-sample model past CI's budget) | 6418b93 |
+| AT | `bash .ci/run` on a fresh clone as in run AI, on an otherwise idle machine, with the isolation testbench's search back in trimstats and the per-sample model in `make modelcheck`; the CPU time of each testbench sampled by scripts/cputime.py | 18379fa |
 
-In runs AJ, AK, AM and AO, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 15 of 18 rows met, and its three planted faults are caught (the model fault by model_agreement at every corner, 2.17 to 2.63 dB). The open rows are trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the transistors meet with long converged fits (run AL). Every figure that run AB gave is the same in runs AI, AJ, AK, AM and AO, except the two trim rows, which run AM takes with the bound on both sides of every gain.
+In runs AJ, AK, AM, AO, AS and AT, signoff/core.toml is SIGNOFF PASS and signoff/fatmixer.toml SIGNOFF OPEN with 15 of 18 rows met, and its three planted faults are caught (the model fault by model_agreement at every corner, 2.17 to 2.63 dB). The open rows are trim_gain, trim_median and iso_floor, which the isolation testbench cannot show once its own error is added, and which the transistors meet with long converged fits (run AL). A model of each sample (doc/model.md, Per-sample feedthrough) was built to hold the two trim rows in CI; its difference from the long fits, 7.99e-6 of the LO at worst (run AR), leaves both rows unmet once it is taken on both sides of every gain, after three recorded attempts, and its block runs took CI to 262 CPU minutes (run AS), so it runs in `make modelcheck` and not in CI. Every figure that run AB gave is the same in runs AI, AJ, AK, AM and AO, except the two trim rows, which run AM takes with the bound on both sides of every gain.
 
 | Row | Limit | Figure | Where | From | Run | Status |
 |---|---|---|---|---|---|---|
 | Conversion gain (cg) | at least 6 dB | 6.68 dB, worst of 12 supply and temperature points at each corner | ff, 1.62 V, 85 C | E | AB | met |
 | Isolation, trimmed at 1.8 V and 27 C and held (iso) | at most -75 dB | -78.0 dB, worst of 165 held values with the testbench's error bound added; -90.6 dB at the reference's settings (run AA) | ff, sample 1 | E | AB | met |
-| Samples gaining 12 dB by trim (trim_gain) | at least 0.5 | 0 with the testbench's bound on both sides; 0.82 (9 of 11) on the transistors with long fits and their bound on both sides (run AL) | tt | E | AM | pending |
-| Median isolation at code zero less median after trim (trim_median) | at least 12 dB | -23.35 dB with the testbench's bound on both sides; 15.97 dB on the transistors with long fits and their bound on both sides (run AL) | tt | E | AM | pending |
-| Isolation of the mismatch-free circuit (iso_floor) | at most -100 dB | -94.6 dB with the testbench's bound; -105.2 dB on the transistors with long fits, -101.8 dB with their bound added (run AL) | tt, held at 1.98 V and -40 C (run AL: 1.62 V, -40 C) | E | AM | pending |
+| Samples gaining 12 dB by trim (trim_gain) | at least 0.5 | 0 with the testbench's bound on both sides (CI); 0.09 by the per-sample model with its bound of 1.07e-5 on both sides (M, runs AR and AS); 0.82 (9 of 11) on the transistors with long fits and their bound on both sides (run AL) | tt | E | AT | unmet after three attempts, pending |
+| Median isolation at code zero less median after trim (trim_median) | at least 12 dB | -23.35 dB with the testbench's bound on both sides (CI); 10.13 dB by the per-sample model with its bound on both sides (M, runs AR and AS); 15.97 dB on the transistors with long fits and their bound on both sides (run AL) | tt | E | AT | unmet after three attempts, pending |
+| Isolation of the mismatch-free circuit (iso_floor) | at most -100 dB | -94.6 dB with the testbench's bound; -105.2 dB on the transistors with long fits, -101.8 dB with their bound added (run AL) | tt, held at 1.98 V and -40 C (run AL: 1.62 V, -40 C) | E | AT | pending |
 | Two-tone IIP3 (iip3) | at least -10 dBm | -3.6 dBm, worst of tt, ss and ff; the two-tone transient of the transistors gives -4.7 dBm at ss (run AG, E) | ss | M | AC | met |
 | Supply power (power) | at most 5 mW | 2.69 mW | tt | E | AB | met |
 | Power-down current with the LO applied (pd_current) | at most 2 uA | 0.012 uA | ff, 85 C, 1.98 V | E | AB | met |
@@ -167,7 +168,7 @@ make convert
 make test
 ```
 
-`make convert` runs `signoff sim signoff/fatmixer.toml convert --corner tt`, and `make test` runs `python3 -m pytest -q -p no:cacheprovider tests`. `make isolation`, `make powerdown`, `make wakeup`, `make trimpath` and `make bank` run the other testbenches at one corner (`CORNER=ss` or `CORNER=ff` selects another), after `make annotate` has drawn and extracted the core. `make core` signs off the drawn core, `make residue` runs the sensitivity testbench on the schematic, `make trimsets` runs the trim search on 96 samples at tt, `make sigma` the zero-code residue of the same samples alone, `make stress` two samples scaled at ff to a residue of 3.5 sigma, `make converged` the trim rows on the transistors with long converged fits, `make modelcheck` CI's per-sample model beside those fits (fatmixer/converged.csv, generated from run AN's log by scripts/converged_figures.py), `make linearity` the model's terms at 3 and 10 sigma, `make bound` the isolation procedure at converged settings beside the testbench's, and `make crossings` the short testbenches at the crossings of sweeps/crossings.toml. `make model` runs the model testbench at one corner, `make held` the held-trim comparison, `make twotone` the two-tone check at the three corners, `make logic` and `make flow` the decoder's testbench and its flow, and `make plots` the datasheet's plots from a sign-off folder and the converged, trimpath and held runs. `make ctrl` regenerates circuits/fm_ctrl.spice from the RTL, and `make gmid` regenerates the gm/ID tables in doc/gmid.
+`make convert` runs `signoff sim signoff/fatmixer.toml convert --corner tt`, and `make test` runs `python3 -m pytest -q -p no:cacheprovider tests`. `make isolation`, `make powerdown`, `make wakeup`, `make trimpath` and `make bank` run the other testbenches at one corner (`CORNER=ss` or `CORNER=ff` selects another), after `make annotate` has drawn and extracted the core. `make core` signs off the drawn core, `make residue` runs the sensitivity testbench on the schematic, `make trimsets` runs the trim search on 96 samples at tt, `make sigma` the zero-code residue of the same samples alone, `make stress` two samples scaled at ff to a residue of 3.5 sigma, `make converged` the trim rows on the transistors with long converged fits, `make modelcheck` the per-sample model beside those fits (fatmixer/converged.csv, generated from run AN's log by scripts/converged_figures.py), `make linearity` the model's terms at 3 and 10 sigma, `make bound` the isolation procedure at converged settings beside the testbench's, and `make crossings` the short testbenches at the crossings of sweeps/crossings.toml. `make model` runs the model testbench at one corner, `make held` the held-trim comparison, `make twotone` the two-tone check at the three corners, `make logic` and `make flow` the decoder's testbench and its flow, and `make plots` the datasheet's plots from a sign-off folder and the converged, trimpath and held runs. `make ctrl` regenerates circuits/fm_ctrl.spice from the RTL, and `make gmid` regenerates the gm/ID tables in doc/gmid.
 
 ## Sign-off
 
@@ -179,28 +180,28 @@ The tools are ngspice 45 with libngspice (the isolation testbenches hold one ses
 
 ## Testbenches
 
-| Testbench | What it does | Runs | Time of one run in run T | CPU minutes in CI, run AM |
+| Testbench | What it does | Runs | Time of one run in run T | CPU minutes in CI, run AT |
 |---|---|---|---|---|
-| convert | RF at -30 dBm available and LO at 0 dBm for 200 ns, single-bin DFT over the last 10 MHz period; also supply power and the headroom of tail, pair and quad | 3 corners, codes 0, 15 and 31 | 66 to 139 s | 39.3 |
-| isolation | RF off, trim search at 1.8 V and 27 C, then the held code at the corner and at the four supply and temperature extremes, 32 ns runs with an 8 ps step in one ngspice session, each phasor fitted over the last 24 LO periods; every trimmed and held value with the testbench's error bound at the corner added | 11 samples at each corner, and the mismatch-free circuit at tt | 52 to 89 s | 52.9 |
-| trimstats | the trim rows by the model of each of the 11 samples at tt (doc/model.md, Per-sample feedthrough): the samples' draws read at an operating point, the model's block runs of the mismatch-free core (the long fit at code zero, 30 runs at plus and minus ten sigma of a device or of a calibration current, one AC run of the macro for each sample), the production search on each sample's model, and the rows with the model's bound on both sides | once at tt | TRIMSTATS_TIME | TRIMSTATS_CPU |
-| powerdown | PD high for 300 ns from starts at VSS and at VDD, with the LO applied and absent, IBIAS fed through a pfet mirror | 3 corners, and the planted fault | 112 to 122 s | 7.7, and 8.4 for the planted fault |
-| wakeup | PD released at 100 ns, 10 MHz IF envelope over 1.4 us with a 20 ps step | 3 corners | 292 to 335 s | 24.4 |
+| convert | RF at -30 dBm available and LO at 0 dBm for 200 ns, single-bin DFT over the last 10 MHz period; also supply power and the headroom of tail, pair and quad | 3 corners, codes 0, 15 and 31 | 66 to 139 s | 39.4 |
+| isolation | RF off, trim search at 1.8 V and 27 C, then the held code at the corner and at the four supply and temperature extremes, 32 ns runs with an 8 ps step in one ngspice session, each phasor fitted over the last 24 LO periods; every trimmed and held value with the testbench's error bound at the corner added | 11 samples at each corner, and the mismatch-free circuit at tt | 52 to 89 s | 57.3 |
+| trimstats | the trim search of the same 11 samples at tt, one process a core, for the median gain; with TRIM_SAMPLES it also gives the residue's axes and the gain over random sets; with --model (`make modelcheck`) the trim rows by the per-sample model instead (doc/model.md, Per-sample feedthrough), about 80 CPU minutes, which CI cannot add (run AS) | once at tt | 115 s on 8 cores | 11.8 |
+| powerdown | PD high for 300 ns from starts at VSS and at VDD, with the LO applied and absent, IBIAS fed through a pfet mirror | 3 corners, and the planted fault | 112 to 122 s | 8.4, and 8.7 for the planted fault |
+| wakeup | PD released at 100 ns, 10 MHz IF envelope over 1.4 us with a 20 ps step | 3 corners | 292 to 335 s | 25.3 |
 | trimpath | injected phasor of the trim pairs against code, mismatch-free, at 1.8 V and 27 C | by hand (`make trimpath`) | about 1.5 minutes | not in CI |
 | stress | two samples scaled at ff to a residue of 3.5 sigma, trimmed and held | by hand (`make stress`) | about 2 minutes | not in CI |
 | converged | the trim search at the reference's settings, the zero and kept codes again with a 96-period fit at a 64 ns stop, the kept code held at the four extremes, and the convergence check of the long fit on samples 11, 4 and 5 | by hand (`make converged`), every sample and the mismatch-free circuit at tt | 1826 CPU minutes, about 115 a sample and 333 for the check, 4.4 hours on seven workers (run AL); 1238 CPU minutes, 3.6 hours, with less sharing (run AN) | not in CI |
-| modelcheck | the trimstats testbench's model beside make converged's long fits of the 11 samples at their zero and kept codes, the model's difference and bound | by hand (`make modelcheck`) | 80 CPU minutes, 32 minutes on five workers with run AQ sharing the cores (run AR) | not in CI |
+| modelcheck | the trimstats testbench's per-sample model (`--model`): the samples' draws read at an operating point, the model's block runs of the mismatch-free core (the long fit at code zero, 34 runs at plus and minus ten sigma of a device or of a calibration current, one AC run of the macro for each sample), the production search on each sample's model, the rows with the model's bound on both sides, and the model beside make converged's long fits of the 11 samples at their zero and kept codes | by hand (`make modelcheck`) | 80 CPU minutes, 32 minutes on five workers with run AQ sharing the cores (run AR); 79 CPU minutes inside CI (run AS) | not in CI |
 | linearity | each moved device of the model at plus and minus 3 and 10 sigma at the reference's tolerances | by hand (`make linearity`) | 512 CPU minutes, 94 minutes on six workers with run AR and run AP's scripts sharing the cores (run AQ) | not in CI |
 | bound | the isolation procedure at the reference's settings, each run repeated at the testbench's; the tighter and longer checks and three cheaper arrangements on three samples at tt | by hand (`make bound`), every sample at tt, the three largest residues at ss and ff | about 50 CPU minutes a sample, 25 a check run (run AA) | not in CI |
 | bank | the four T networks alone in an AC analysis at 2.41 GHz, every signed code, 200 mismatch draws on two processes | by hand (`make bank`) | about 1 minute | not in CI |
 | residue | the zero-code residue for one sigma of each mismatch source, on the schematic | by hand (`make residue`) | 23 minutes, 45 CPU minutes (run before the 8 ps step) | not in CI |
-| model | the model's block runs (AC, DC, .noise and one transient of the quad), its figures, then the transistors' own conversion transient | 3 corners, and the planted fault | about 3.5 CPU minutes a corner (run AC) | 12.9, and 12.0 for the planted fault |
+| model | the model's block runs (AC, DC, .noise and one transient of the quad), its figures, then the transistors' own conversion transient | 3 corners, and the planted fault | about 3.5 CPU minutes a corner (run AC) | 13.2, and 12.5 for the planted fault |
 | logic | the decoder's self-checking testbench over the 64 combinations of PD and TRIM, on the RTL and on the synthesised netlist, and the reset test, in Icarus | once | 1 s | under 0.1, and under 0.1 for the planted fault |
-| flow | the kit's stock OpenROAD flow (sky130hd) on the synthesised decoder, timed at its slow and fast corners with a 5 % derate | once | 44 s | 0.5 |
+| flow | the kit's stock OpenROAD flow (sky130hd) on the synthesised decoder, timed at its slow and fast corners with a 5 % derate | once | 44 s | 0.6 |
 | twotone | two tones at 2.400 and 2.390 GHz at -30 and -20 dBm, IM3 at 30 MHz, at reltol 1e-5, vntol 1e-8 and chgtol 1e-18 | by hand (`make twotone`) | 4 to 8 CPU minutes a level | not in CI |
 | held | the model's feedthrough terms at the trim point and the four extremes, and on a sample the prediction beside the isolation testbench at the converged settings | by hand (`make held`) | about 1 minute a point for the terms, 40 minutes a sample | not in CI |
 
-Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run AM took 48.7 minutes and 171 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), with the seven workers of run AN sharing the 8 cores for its whole length, so a 2-core machine would need about 86 minutes. Its last column sums the user and system time of every process of each testbench over all its corners, sampled every 0.5 s from /proc by scripts/cputime.py: 168.7 of the 171 minutes, the rest being the tests, the drawing and extraction and the core's sign-off, which the sampler, started while the core was being signed off, saw only in part. The sampler loses up to 0.5 s at the end of each process, so its figures are a little low. Run AO took 33.8 minutes and 163 CPU minutes, with run AN's last runs sharing the cores for its first 20 minutes, so a 2-core machine would need about 82 minutes. Runs AM and AO are more than run AK's 123 CPU minutes; how much of that the shared cores added is not known, since CI was not run on an idle machine in this stop. Run AK took 22.8 minutes on 8 cores and 123 CPU minutes, run AJ 23.4 minutes and 127 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 64 minutes. Run AI, without the model fault and with other simulations running beside it, took 24.0 minutes and 117 CPU minutes. Run AB took 18.0 minutes on 8 cores and 102 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), the 12 supply and temperature points of the cg row included, so a 2-core machine would need about 51 minutes. Run X took 15.6 minutes on 8 cores and 86 CPU minutes, run T 13.8 minutes and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
+Times are wall-clock seconds with every core busy, taken from the times of each run's files. Run AS, with the per-sample model in trimstats, took 50.2 minutes and 262 CPU minutes on an otherwise idle machine (user and system time of the whole of .ci/run, measured with /usr/bin/time), past the budget of 200; its sampler gave trimstats 80.6, isolation 56.2, convert 43.8, wakeup 28.0, model 18.0 (fault 11.6), powerdown 11.2 (fault 8.1) and flow 0.7 CPU minutes, 259.5 in all. Run AT, with the isolation testbench's search back in trimstats, took 34.0 minutes and 180.5 CPU minutes on an otherwise idle machine, so a 2-core machine would need about 90 minutes; its sampler, started from outside the clone as the run began, gave the last column of the table above, 178.5 CPU minutes in all, and every figure of values.csv was that of run AS except the two trim rows. That is more than run AK's 123 and run AO's 163 CPU minutes on the same circuits and testbenches, apart from trimstats; the cause was not found, and the margin to the budget of 200 is 20 CPU minutes. Run AM took 48.7 minutes and 171 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), with the seven workers of run AN sharing the 8 cores for its whole length, so a 2-core machine would need about 86 minutes. Its sampler summed the user and system time of every process of each testbench over all its corners, sampled every 0.5 s from /proc by scripts/cputime.py: 168.7 of the 171 minutes (convert 39.3, isolation 52.9, wakeup 24.4, model 12.9 and 12.0 for its fault, trimstats 10.2, powerdown 7.7 and 8.4 for its fault, flow 0.5), the rest being the tests, the drawing and extraction and the core's sign-off, which the sampler, started while the core was being signed off, saw only in part. The sampler loses up to 0.5 s at the end of each process, so its figures are a little low. Run AO took 33.8 minutes and 163 CPU minutes, with run AN's last runs sharing the cores for its first 20 minutes, so a 2-core machine would need about 82 minutes. Runs AM and AO are more than run AK's 123 CPU minutes; how much of that the shared cores added is not known, since CI was not run on an idle machine in this stop. Run AK took 22.8 minutes on 8 cores and 123 CPU minutes, run AJ 23.4 minutes and 127 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 64 minutes. Run AI, without the model fault and with other simulations running beside it, took 24.0 minutes and 117 CPU minutes. Run AB took 18.0 minutes on 8 cores and 102 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), the 12 supply and temperature points of the cg row included, so a 2-core machine would need about 51 minutes. Run X took 15.6 minutes on 8 cores and 86 CPU minutes, run T 13.8 minutes and 85 CPU minutes (user and system time of the whole of .ci/run, measured with /usr/bin/time), against the aim of 150 CPU minutes, so a 2-core machine would need about 45 minutes. Run E, with 40 ns isolation runs at a 4 ps step, took 28.3 minutes and 200 CPU minutes. Run Q took 12 minutes on 5 workers.
 
 ## Design documents
 

@@ -196,13 +196,13 @@ The starved tail of attempt 1 fails model_agreement (at tt the model gives -9.0 
 
 ## The per-sample model of the trim rows
 
-CI takes trim_gain and trim_median from a model of each of signoff's 11 samples (benches/trimstats.py, fatmixer/terms.py), with a bound measured against the long fits of `make converged` (run AN, fatmixer/converged.csv). The review's rule is that the model's largest difference plus run AN's own bound b (2.624e-6) must leave both rows met on run AN's figures, about 2.9e-6 of headroom for the difference. Three attempts were recorded, each on the extracted core at tt, 1.8 V and 27 C.
+A model of each of signoff's 11 samples (benches/trimstats.py --model, fatmixer/terms.py) was built to take trim_gain and trim_median in CI, with a bound measured against the long fits of `make converged` (run AN, fatmixer/converged.csv). The review's rule is that the model's largest difference plus run AN's own bound b (2.624e-6) must leave both rows met on run AN's figures, about 2.9e-6 of headroom for the difference. Three attempts were recorded, each on the extracted core at tt, 1.8 V and 27 C.
 
 1. A linear model (run AP, samples 4, 5 and 11 only): the mismatch-free long fit at code zero, the odd part of plus and minus ten sigma of each pair transistor, quad switch, follower, load resistor and the termination at abstol 1e-10, and the T networks' injection by AC with each sample's own network values, carried to the IF pins by a transfer calibrated with an imposed current in phase and in quadrature. Largest difference 7.6e-6 (sample 11 at its kept code; sample 4 within 2.8e-6). Amplified draws (every device of a group at plus and minus three times the sample's draw, run AP) showed what was missing: on sample 11 the pair and the quad gate resistors, moved together to plus and minus three times their draw, left an even part of 2.2e-5 of the LO, where the pair alone left 2.3e-6 and the pair with the gate bias resistors or the capacitors about 3.7e-6. The gate resistors set the timing of the commutation, and that timing acts on the pair's imbalance, a product of two draws that no single-device term holds.
 2. The quad gate resistors as terms of their own and crossed with the pair's offset, from four runs each at plus and minus ten sigma of the gate resistor and of the pair (run AR, all 11 samples, `make modelcheck`). Sample 11 came to 2.8e-6 at code zero, and the model's search kept the transistors' code on all 11 samples, but the largest difference stayed at 8.0e-6 (sample 5, 7.6e-6 at code zero). Over the 11 samples the zero-code differences share an offset of +2.9e-6 in quadrature (the kept codes +3.7e-6), and what remains of sample 5 lies along the trim axis (-5.8e-6).
-3. The devices that the model still left out, each at plus and minus ten sigma (run AP): the follower sinks (9.5e-6 and 5.5e-6 at ten sigma), the quad gate bias resistors (0.7e-6 and 1.5e-6) and the pair's gate bias resistors (1.9e-6 and 0.9e-6). Added to run AR's model they move the samples by up to 2.2e-6 but bring none closer: the largest difference rose to 9.4e-6 (sample 5), so they were not kept, and CI does not pay their 12 runs. Leaving the followers and the termination out of run AR's model, to save six runs, moved samples by up to 3.3e-6 and the largest difference to 8.3e-6, so they stay in.
+3. The devices that the model still left out, each at plus and minus ten sigma (run AP): the follower sinks (9.5e-6 and 5.5e-6 at ten sigma), the quad gate bias resistors (0.7e-6 and 1.5e-6) and the pair's gate bias resistors (1.9e-6 and 0.9e-6). Added to run AR's model they move the samples by up to 2.2e-6 but bring none closer: the largest difference rose to 9.4e-6 (sample 5), so they were not kept, and the model does not pay their 12 runs. Leaving the followers and the termination out of run AR's model, to save six runs, moved samples by up to 3.3e-6 and the largest difference to 8.3e-6, so they stay in.
 
-The best difference is that of attempt 2, 7.99e-6, and the model's bound in CI is 7.99e-6 plus b, 1.07e-5 rounded up (fatmixer/trim.py, with run AR and the circuits' digest). With it CI reads trim_gain 0.09 and trim_median 10.13 dB, and both rows stand unmet in signoff/pending with the transistors' 0.82 and 15.97 dB (run AL) as their best figures. The model's search keeps the transistors' code on every one of the 11 samples, and without the bound the model gives 0.82 and 21.3 dB (17.5 dB with b alone).
+The best difference is that of attempt 2, 7.99e-6, and the model's bound is 7.99e-6 plus b, 1.07e-5 rounded up (fatmixer/trim.py, with run AR and the circuits' digest). With it the model reads trim_gain 0.09 and trim_median 10.13 dB (runs AR and AS), and both rows stand unmet in signoff/pending with the transistors' 0.82 and 15.97 dB (run AL) as their best figures. The model's search keeps the transistors' code on every one of the 11 samples, and without the bound the model gives 0.82 and 21.3 dB (17.5 dB with b alone).
 
 Two measurements bound what any such comparison can show. A sample's draw carried into the mismatch-free deck by alter reads back to 15 digits (tests/test_draw.py), yet the carried deck of sample 5, run with the same long fit as run AN, read 2.7e-6 from run AN's value of the same sample: a 1e-15 change of the values moves the step control and the long fit's error with it, so each long fit of a sample is good to about 2.7e-6 and no better. The mismatch-free circuit's long fit, the model's base, moved by only 0.54e-6 with the macro's ground at -1.23 V (run AP), because its symmetry cancels most of the error, so the shared offset is not the base's. The linearity check (`make linearity`, run AQ) ran each term at 3 and 10 sigma at the reference's tolerances, whose 24-period fits are good to about 5e-6 a run, so at 3 sigma it resolves the pair's slope to about 2 % and none of the smaller terms; the two pair transistors' slopes read 8.5 % and 9.1 % apart, mostly in phase.
 
